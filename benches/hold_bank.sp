@@ -56,7 +56,7 @@ XCmid mid 0 cap_cmim w=25.8u l=25.8u
 
 * DEVICES UNDER TEST
 Xpump clk vpp vddp 0 gate_pump
-Xhold mid ch_sel0 ch_sel1 ch_sel2 ch_sel3 rst rstb dmx dmxb vpp out0 out1 out2 out3 vddh 0 hold_bank
+Xhold mid ch_sel0 ch_sel1 ch_sel2 ch_sel3 rst rstb dmx dmxb dmx_off vpp out0 out1 out2 out3 vddh 0 hold_bank
 
 * OUTPUT LOADS
 XCload0 out0 0 cap_cmim w=11.5u l=11.5u

@@ -40,10 +40,10 @@ Vlob7 lob7 0 {network==1 ? vdd : 0}
 * DAC
 Xcore vlo vhi 0 0 0 0 0 0 0 hi7 vdd vdd vdd vdd vdd vdd vdd hib7
 + vdd vdd vdd vdd vdd vdd vdd lo7 0 0 0 0 0 0 0 lob7
-+ rst rstb smp smpb trim0 trim1 trim2 trim3 trim4 mid vdd 0 dac_core
++ rst rstb rst rstb smp smpb trim0 trim1 trim2 trim3 trim4 mid vpp vdd 0 dac_core
 
 * HOLD
-Xhold mid vdd 0 0 0 vdd 0 dmx dmxb vpp out0 out1 out2 out3 vdd 0 hold_bank
+Xhold mid vdd 0 0 0 vdd 0 dmx dmxb dmx_off vpp out0 out1 out2 out3 vdd 0 hold_bank
 XCload0 out0 0 cap_cmim w=11.5u l=11.5u
 
 * DC PATH

@@ -21,7 +21,10 @@ Vclk clk_source 0 pulse(0 {vdd} 100n 2n 2n 248n 500n)
 Rclk clk_source clk 1k
 
 * PHASE GENERATOR
-Xphase clk rst rstb smp smpb cnv cnvb dmx dmxb vdd_phase 0 phase_gen
+Xphase clk dmx_off rst rstb rstd rstdb smp smpb cnv cnvb dmx dmxb vdd_phase 0 phase_gen
+Cload_rstd rstd 0 2f
+Cload_rstdb rstdb 0 2f
+Vdmx_off dmx_off 0 0
 Cload_rst rst 0 50f
 Cload_rstb rstb 0 50f
 Cload_smp smp 0 20f

@@ -7,8 +7,8 @@ XMlo_n vlo lo plate vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd
 XMlo_p vlo lob plate vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dac_bottom_pair
 
-.subckt dac_core vlo vhi hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 rst rstb smp smpb trim0 trim1 trim2 trim3 trim4 
-+ mid vdd vss
+.subckt dac_core vlo vhi hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 rst rstb rstd rstdb smp smpb trim0 trim1 trim2 trim3 trim4 
++ mid vpp vdd vss
 
 * MSB ARRAY
 XCmsb4_0 top plate4 cap_cmim w=6.40u l=6.40u   ; unit C0 of 62.5 fF, common-centroid unit in layout
@@ -69,8 +69,8 @@ Xbottom7_3 plate7 vlo vhi hi7 hib7 lo7 lob7 vdd vss dac_bottom_pair
 * on the floating top plate and mid and returns when the switch closes again at share.
 XMrst_n vlo rst top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; short L keeps channel charge per conductance low
 XMrst_p vlo rstb top vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrst_dn top rstb top vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; half-size dummy takes the top-plate share of the charge
-XMrst_dp top rst top vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrst_dn top rstdb top vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; half-size dummy takes the top-plate share of the charge
+XMrst_dp top rstd top vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrlsb_n vlo rst lsb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; LSB node reaches the top plate at 1/16
 XMrlsb_p vlo rstb lsb vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -1,4 +1,4 @@
-.subckt hold_bank mid ch_sel0 ch_sel1 ch_sel2 ch_sel3 rst rstb dmx dmxb vpp out0 out1 out2 out3 vdd vss
+.subckt hold_bank mid ch_sel0 ch_sel1 ch_sel2 ch_sel3 rst rstb dmx dmxb dmx_off vpp out0 out1 out2 out3 vdd vss
 
 * CHANNEL 0 SELECT LATCH
 XMli_n0 latch0 rst ch_sel0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; open only while rst is high
@@ -127,6 +127,10 @@ XMsn_p3 gateb3 gate3 vpp vpp sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1
 XMsw3 mid gate3 out3 vss sg13_hv_nmos w=0.7u l=0.45u as=0.238p ad=0.238p ps=2.08u pd=2.08u   ; as channel 0
 XMdm3 mid gateb3 mid vss sg13_hv_nmos w=0.35u l=0.45u as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; as channel 0
 XCh3 out3 vss cap_cmim w=51.6u l=51.6u   ; as channel 0
+
+* DEMUX OFF SENSE
+XMoff_n dmx_off dmx vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; min size, one gate load
+XMoff_p dmx_off dmx vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; twice n for mobility
 
 * WIRE
 Cwire_mid mid vss 5f

@@ -1,4 +1,4 @@
-.subckt phase_gen clk rst rstb smp smpb cnv cnvb dmx dmxb vdd vss
+.subckt phase_gen clk dmx_off rst rstb rstd rstdb smp smpb cnv cnvb dmx dmxb vdd vss
 
 * CLOCK INPUT
 XM1 clk_n clk vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ min size, sees the 2 ns bench edge
@@ -107,5 +107,11 @@ XM73 dmxb dmx_int vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.
 XM74 dmxb dmx_int vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min size pMOS
 XM75 dmx dmxb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 15 fF load
 XM76 dmx dmxb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min size pMOS
+
+* DUMMY RESET PHASE
+XM77 rstdb rst vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ min size, two dummy gates
+XM78 rstdb rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min size pMOS
+XM79 rstd rstdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ min size
+XM80 rstd rstdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min size pMOS
 
 .ends phase_gen
