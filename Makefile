@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/toboggan_bias.toml
 CORNER ?= tt
 
-.PHONY: setup rtl test function bench trim switch-table signoff clean
+.PHONY: setup rtl test function bench trim solver-check switch-table signoff clean
 
 setup: rtl
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
@@ -28,7 +28,12 @@ bench: setup
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
 
 trim: setup
-	signoff sim $(SIGNOFF_CONFIG) trim_search --corner tt
+	signoff sim benches/design.toml trim_search --corner tt
+
+# solver setting against a converged reference at every corner (doc/notes/solver.md)
+solver-check: setup
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/design.toml solver_check --corner $$corner || exit 1; done
 
 switch-table:
 	$(PYTHON) scripts/switch_char.py

@@ -125,7 +125,7 @@ XCload3 out3 0 cap_cmim w=11.5u l=11.5u
 .ic v(out0)=0.99 v(out1)=0 v(out2)=0.99 v(out3)=0
 .control
 save out0 out1
-tran 10n 72.2u uic
+tran 10n 72.2u 0 5n uic
 meas tran high_start find v(out0) at=8.1u
 meas tran high_8us find v(out0) at=16.1u
 meas tran high_32us find v(out0) at=40.1u

@@ -9,7 +9,7 @@ import wholecircuit  # noqa: E402
 
 RUNS = {"below": [0x7FC, 0x7FD, 0x7FE, 0x7FF], "above": [0x800, 0x801, 0x802, 0x803]}
 TRIM_FILE = os.path.join(wholecircuit.ROOT, "benches", "trim_code.inc")
-PERIODS = 6
+PERIODS = 5
 START_OFFSET_V = -1e-3
 
 
@@ -49,7 +49,7 @@ def main():
             starts = [nominal_voltage(code) + START_OFFSET_V for code in codes]
             decks[name] = wholecircuit.round_robin_deck(f"static bench, codes {name} the crossing", codes, trim,
                                                         header, netlist, stop_ns, 8000, starts)
-        logs = wholecircuit.run_decks(decks, folder, at_once=1)
+        logs = wholecircuit.run_decks(decks, folder, at_once=2)
         errors, drifts, cpu = {}, [], 0.0
         for name in RUNS:
             run_errors, run_drifts = errors_of(logs[name])

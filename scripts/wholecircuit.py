@@ -56,6 +56,17 @@ def _finish(job, logs):
     logs[name] = text
 
 
+# SOLVER
+# One setting for every transient bench, qualified against a converged reference by
+# scripts/solver_check.py (doc/notes/solver.md).
+TRAN_STEP_NS = 10
+MAX_STEP_NS = 5
+
+
+def tran_line(stop_ns, max_step_ns=MAX_STEP_NS):
+    return f"tran {TRAN_STEP_NS}n {stop_ns}n 0 {max_step_ns}n uic"
+
+
 # ROUND-ROBIN DECKS
 
 CYCLE_NS = 500
@@ -78,7 +89,8 @@ def slot_pwl(levels):
     return "PWL(" + " ".join(points) + ") r=0"
 
 
-def round_robin_deck(title, codes, trim, header, netlist, stop_ns, window_ns, start_volts):
+def round_robin_deck(title, codes, trim, header, netlist, stop_ns, window_ns, start_volts, extra_lines=(),
+                     extra_saves=(), max_step_ns=MAX_STEP_NS, options=""):
     """Whole circuit with its selects driven in the sequencer's round robin, four cycles a channel."""
     if not codes or len(codes) > 4 or any(not 0 <= code <= 4095 for code in codes):
         raise DeckError(f"need one to four codes from 0 to 4095, got {codes}")
@@ -125,8 +137,11 @@ def round_robin_deck(title, codes, trim, header, netlist, stop_ns, window_ns, st
             starts.append(f"v({node})={volts:.6f}")
     lines.append(".ic " + " ".join(starts))
     window = f"from={stop_ns - window_ns}n to={stop_ns}n"
-    lines += [".control", "save out0 out1 out2 out3 " + " ".join(f"r{k}" for k in range(1, 16)) + " xreference.t16",
-              f"tran 10n {stop_ns}n uic"]
+    lines += [".control", "save out0 out1 out2 out3 " + " ".join(f"r{k}" for k in range(1, 16)) + " xreference.t16 "
+              + " ".join(extra_saves),
+              tran_line(stop_ns, max_step_ns)]
+    if options:
+        lines.insert(-1, f"option {options}")
     for channel in range(len(codes)):
         lines.append(f"meas tran held{channel} avg v(out{channel}) {window}")
         lines.append(f"meas tran drift{channel} find v(out{channel}) at={stop_ns - 2}n")
@@ -144,5 +159,98 @@ def round_robin_deck(title, codes, trim, header, netlist, stop_ns, window_ns, st
         lines.append(f'echo "raw before{channel} $&early{channel}"')
     for tap in range(1, 17):
         lines.append(f'echo "raw tap{tap} $&tap{tap}"')
+    lines += list(extra_lines)
+    lines += ["rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# SEQUENCER DECKS
+
+FIRST_WRITE_NS = 2000
+RESET_RELEASE_NS = 1250
+WRITE_NETS = ["wr_en", "wr_chan0", "wr_chan1"] + [f"wr_code{bit}" for bit in range(12)]
+
+
+def write_levels(channel, code):
+    levels = {"wr_en": 1, "wr_chan0": channel & 1, "wr_chan1": channel >> 1 & 1}
+    levels.update({f"wr_code{bit}": code >> bit & 1 for bit in range(12)})
+    return levels
+
+
+def write_pwl(levels):
+    """Write port waveform: levels[k] is held from 250 ns before to 250 ns after the k-th write edge.
+
+    Each change lands on a falling clock edge, half a cycle from the rising edge that samples it.
+    """
+    points = ["0 0"]
+    previous = 0
+    for index, level in enumerate(levels + [0]):
+        edge = FIRST_WRITE_NS + CYCLE_NS * index - CYCLE_NS // 2
+        if level != previous:
+            points.append(f"{edge}n {'{vdd}' if previous else '0'} {edge + 2}n {'{vdd}' if level else '0'}")
+        previous = level
+    return "PWL(" + " ".join(points) + ")"
+
+
+def sequencer_deck(title, writes, trim, header, netlist, stop_ns, window_ns):
+    """Whole circuit from power-up with the sequencer in d_cosim; writes are (channel, code) on successive edges."""
+    if not writes or len(writes) > 4 or len({channel for channel, _ in writes}) != len(writes):
+        raise DeckError(f"need one to four writes to distinct channels, got {writes}")
+    if any(not 0 <= channel <= 3 or not 0 <= code <= 4095 for channel, code in writes):
+        raise DeckError(f"channel or code out of range in {writes}")
+    if not 0 <= trim <= 31:
+        raise DeckError(f"trim code {trim} is outside 0 to 31")
+    if window_ns <= 0 or window_ns >= stop_ns:
+        raise DeckError("averaging window must lie inside the run")
+    with open(os.path.join(ROOT, "benches", "sequencer_cosim.inc")) as handle:
+        cosim = handle.read().replace("$ROOT", ROOT)
+    lines = [f"* {title}", f".include {header}", f".include {netlist}",
+             f".include {ROOT}/cells/toboggan_bias.spice",
+             "Vsup vdd 0 PWL(0 0 100n {vdd})",
+             "Vref vref_s 0 PWL(0 0 100n {vref})", "Rref vref_s vref 20",
+             "Vclk clk_s 0 PULSE(0 {vdd} 0 2n 2n 248n 500n)", "Rclk clk_s clk 1k", "Cclk clk 0 20f",
+             f"Vrst_n rst_n_s 0 PWL(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 2}n {{vdd}})",
+             "Rrst_n rst_n_s rst_n 1k"]
+    per_write = [write_levels(channel, code) for channel, code in writes]
+    for net in WRITE_NETS:
+        levels = [write[net] for write in per_write]
+        lines.append(f"V{net} {net}_s 0 {write_pwl(levels) if any(levels) else 0}")
+        lines.append(f"R{net} {net}_s {net} 1k")
+    lines.append(cosim)
+    for bit in range(5):
+        lines.append(f"Vtrim{bit} trim{bit}_s 0 {{vdd*{(trim >> bit) & 1}}}")
+        lines.append(f"Rtrim{bit} trim{bit}_s trim{bit} 10k")
+        lines.append(f"Ctrim{bit} trim{bit} 0 100f")
+    ports = ("vdd 0 vref clk " + " ".join(f"code{b}" for b in range(8)) + " "
+             + " ".join(f"tap_sel{t}" for t in range(16)) + " " + " ".join(f"ch_sel{c}" for c in range(4))
+             + " " + " ".join(f"trim{b}" for b in range(5)) + " out0 out1 out2 out3")
+    lines.append(f"Xdut {ports} toboggan_bias")
+    for channel in range(4):
+        lines.append(f"XCload{channel} out{channel} 0 cap_cmim w=11.5u l=11.5u")
+    lines.append("Xreference vref 0 " + " ".join(f"r{k}" for k in range(1, 16)) + " "
+                 + " ".join(f"ru{k}" for k in range(1, 16)) + " ladder")
+    window = f"from={stop_ns - window_ns}n to={stop_ns}n"
+    outputs = " ".join(f"out{channel}" for channel, _ in writes)
+    lines += [".control", f"save {outputs} xdut.dmx xdut.rst " + " ".join(f"r{k}" for k in range(1, 16))
+              + " xreference.t16", tran_line(stop_ns)]
+    for index, (channel, _) in enumerate(writes):
+        lines.append(f"meas tran held{index} avg v(out{channel}) {window}")
+    for tap in range(1, 16):
+        lines.append(f"meas tran tap{tap} avg v(r{tap}) {window}")
+    lines.append(f"meas tran tap16 avg v(xreference.t16) {window}")
+    lines.append("meas tran dmx_fall when v(xdut.dmx)=0.5 fall=last")
+    lines.append("meas tran latch_open when v(xdut.rst)=0.5 rise=last")
+    lines.append(f'echo "raw channels {len(writes)}"')
+    lines.append(f'echo "raw window_start {(stop_ns - window_ns) * 1e-9:.6e}"')
+    lines.append(f'echo "raw window_stop {stop_ns * 1e-9:.6e}"')
+    lines.append(f'echo "raw cycles {stop_ns // CYCLE_NS}"')
+    for index, (channel, code) in enumerate(writes):
+        lines.append(f'echo "raw output{index} {channel}"')
+        lines.append(f'echo "raw code{index} {code}"')
+        lines.append(f'echo "raw held{index} $&held{index}"')
+    for tap in range(1, 17):
+        lines.append(f'echo "raw tap{tap} $&tap{tap}"')
+    lines.append('echo "raw dmx_fall $&dmx_fall"')
+    lines.append('echo "raw latch_open $&latch_open"')
     lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
