@@ -93,9 +93,10 @@ built yet the row says so, and the item stands in ``signoff/pending``.
    * - R12
      - 180 us is too short once writes are staggered by bursts and passes.
      - moderate
-     - The function bench runs 180.2 us and measures over 172 to 180 us, after every burst and
-       pass. The static bench drives the round robin from sources with each hold started 1 mV
-       below its code, runs nine refresh periods and prints the drift of its last one.
+     - Each function deck writes two channels, whose bursts and passes end near 84 us, runs to
+       96 us and averages over 88 to 96 us. The static bench drives the round robin from sources
+       with each hold started 1 mV below its code, runs five refresh periods and prints the drift
+       of its last one.
      - ``function.refresh_period_us`` and ``static.last_period_drift_uv`` figures
    * - S1
      - A channel rewritten every 40 cycles, or ``wr_en`` held high, restarts its burst before the
@@ -125,3 +126,137 @@ built yet the row says so, and the item stands in ``signoff/pending``.
      - The bench also holds a channel at zero while the DAC serves full scale, and reports the
        larger magnitude at 8 us and 32 us.
      - ``droop`` row; ``tests/test_measure.py::test_droop_takes_larger_of_both_cases``
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as netlists and run in short decks at tt, ss_cold and ff_hot.
+These cases changed the plan. Where a covering figure is not met yet, the row stands in
+``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The demux leaves about -1.7 fC on the hold at every share at vlo = 0 V, which a dummy on
+       mid cannot reach (-0.55 mV at 0x0FF).
+     - serious
+     - The demux gate is referred to the held voltage and its channel charge returns while the
+       channel still joins both sides; no dummy on mid.
+     - ``charge`` bench (demux channel and overlap charge at three levels, every corner);
+       ``function`` and ``static`` rows
+   * - R14
+     - The reset dummy's gate rises before the reset switch opens, so the dummy draws its charge
+       from vlo through the closed switch (-0.5 fC on the top plate).
+     - serious
+     - The dummies take their own phase ``rstd``, which moves only after the reset gate is sensed
+       off.
+     - ``charge`` bench, reset group; ``phase_gen`` bench gaps
+   * - R15
+     - At ff_hot the lv span-trim switches leak 0.9 to 3.2 nA off the floating network.
+     - serious
+     - The trim switches are sg13_hv devices gated from vpp.
+     - ``leakage`` bench by device group at three levels, every corner
+   * - R16
+     - The on lv sampling nMOS puts about 2 nA of gate current into the floating network at
+       ff_hot.
+     - serious
+     - The sampling switch is an sg13_hv device gated from vpp, with no gate tunnelling.
+     - ``leakage`` bench, sampling group with gate current
+   * - R17
+     - The noise bench read V(top) - V(vlo), about kT/C0 of the bottom-plate switches, and read
+       92 to 113 uV.
+     - serious
+     - The reset term is the frozen charge over C_T on the inner capacitor nodes, the share term
+       the hold charge from about 300 kHz, r from Im(Z).
+     - ``noise`` row; known-answer tests of the arithmetic and of the charge-weighted output in
+       ``tests/test_measure.py``
+   * - R18
+     - Whole-circuit runs stop with the solution NaN, and the stop moves with round-off.
+     - serious
+     - One caught stop came at the regenerative edge of the phase_gen one-shot, which is gone
+       (``doc/notes/whole_circuit.md``).
+     - every transient bench runs to its end at every corner in CI, or stands in
+       ``signoff/pending``
+   * - R19
+     - Held values move +32 uV (trtol 3) and +110 uV (trtol 10) against the default settings.
+     - serious
+     - One solver setting for every transient bench, a 5 ns maximum step with the default trtol.
+     - ``make solver-check`` against trtol 1, reltol 1e-5 and a halved step at every corner
+       (``doc/notes/solver.md``)
+   * - R20
+     - A cycle costs 8 to 10 CPU seconds, and the function bench took 66 minutes of CI.
+     - serious
+     - Phases from gate delays, no starved delays, and the function bench as two decks of two
+       channels side by side.
+     - ``function.cpu_s_per_cycle``; CI time in the README
+   * - R21
+     - phase_gen's one-shot is a 1.5 Mohm rppd with 10 um starved devices whose delays spread
+       with the corners.
+     - moderate
+     - Removed. Reset lasts the clock-high phase after the demux is sensed off.
+     - ``phase_gen`` bench gaps at every corner
+   * - R22
+     - Hold channels, driver bits and trim bits were copied by hand.
+     - moderate
+     - One subcircuit for each slice, instantiated once per copy.
+     - reading of ``cells/hold_bank.spice``, ``cells/dac_drivers.spice`` and
+       ``cells/dac_core.spice``
+   * - R23
+     - The hold_bank bench drove mid from a source and read +0.006 fC where the whole circuit
+       leaves -1.7 fC.
+     - serious
+     - Switch charge is measured in place, with mid on the floating top plate.
+     - ``charge`` bench
+   * - R24
+     - vpp starts slowly and nothing held its start-up.
+     - moderate
+     - The locked row pump_startup.
+     - ``startup`` bench, ``startup.vpp_ratio`` at every corner
+   * - R25
+     - A slow full-swing demux ramp does not fit the cycle, and reset would close while the
+       demux conducts.
+     - serious
+     - The demux gate is referred to the held voltage, and reset starts from the sensed demux
+       gate (``dmx_off``).
+     - ``phase_gen`` bench gap from the demux gate to reset; ``charge`` bench
+   * - R26
+     - The demux overlap charge coupled onto mid before the channel forms never returns.
+     - serious
+     - The referred gate rises to just below threshold while mid is tied to vlo in reset.
+     - ``charge`` bench, demux overlap part reported apart
+   * - R27
+     - About 65 fF of C_T is not MIM, so the fine gain moves 0.57% and -0.77% at the corners with
+       the trim held.
+     - serious
+     - Every device on the floating network as small as its job allows, hv sampling and trim
+       switches.
+     - ``leakage`` bench capacitance figures; ``static`` at every corner
+   * - R28
+     - A solver check at typical alone misses the ss_cold stop.
+     - serious
+     - The check runs at every corner, and CI is priced at the qualified setting.
+     - ``make solver-check``
+   * - R29
+     - vpp at 1.8 vdd is 1.94 V at ss_cold, short of what an hv switch at 1.06 V needs.
+     - moderate
+     - vpp is loaded by every level shifter and the sampling and trim gates in its bench, and
+       the share time constant at the top code is printed.
+     - ``startup.vpp_ratio`` and ``startup.share_tau_ns`` at every corner
+   * - R30
+     - A 20 ns convert phase from plain inverters needs hundreds of stages.
+     - moderate
+     - Convert lasts a few gate delays, and the bottom plates settle through share.
+     - ``phase_gen`` bench gaps
+   * - R31
+     - Slow ideal ramps left -0.14 and +0.17 mV from the demux, and the reset's off pMOS overlap
+       left +240 uV at mid-scale.
+     - serious
+     - The reset gate ramps slowly over the last part of its swing with balanced overlaps.
+     - ``charge`` bench at three levels, every corner

@@ -18,7 +18,9 @@ The whole circuit holds about 600 PSP transistors. One 500 ns cycle costs 9 to 1
 
 ## Runs that stop with 'timestep too small'
 
-In the first CI run the function bench stopped at ss_cold after 10.6 us (ngspice names `trim1`) and at ff_hot after 84 us, and the static bench at ff_hot after 32 us (`vref`). The node that ngspice names is always a bench input behind its source resistor, and it moved from run to run, so it names where Newton gave up rather than the cause. We tried a 100 fF pin load on the trim inputs and 20 fF on the selects and the clock (kept, as they are real pin loads), driving vref without its 20 ohm source resistor, and itl4=100. With itl4=100 the function bench still stopped at ss_cold after 35.7 us, so that option was dropped again. The cause is not found yet. Until it is, those rows stand in `signoff/pending` as not measured at those corners.
+In the first CI run the function bench stopped at ss_cold after 10.6 us (ngspice names `trim1`) and at ff_hot after 84 us, and the static bench at ff_hot after 32 us (`vref`). The node that ngspice names is always a bench input behind its source resistor, and it moved from run to run, so it names where Newton gave up rather than the cause. A 100 fF pin load on the trim inputs and 20 fF on the selects and the clock were kept, as they are real pin loads; driving vref without its 20 ohm source resistor and itl4=100 did not help.
+
+We caught one such stop in a short deck. The first start-up deck (round robin from power-up, tt, 5 ns maximum step, phase_gen with its rppd one-shot) stopped at 20.1212 us on `code0`, at the same time in three runs. With `set ngdebug` every node turned NaN within one Newton solve, and ngspice named `clk`, the first node in its numbering, so the message does not name a device either. We saved every node from 20.0 us to the stop. In the last 5 ns step the one-shot's detector output `fired_n` fell from 1.02 to 0.74 V while `shot` left 0 V, which is the regenerative edge of the one-shot latch (a slow rppd ramp into a long-L inverter that closes a positive feedback loop). No node was outside the rails by more than the 0.2 V that the stacked internal nodes of the demux gating reach. The same deck with `option rshunt=1e12` ran to its end. So the stop came from the solver meeting a regenerative edge driven by a slow ramp, not from a device outside its range. phase_gen no longer has that one-shot; every phase now comes from gate delays and sensed gate levels. The cause was not traced to one device model, and every whole-circuit deck is checked to run to its end at every corner in CI.
 
 ## Initial conditions behind cap_cmim
 
