@@ -1,289 +1,281 @@
-* phase_gen and dac_drivers edge margins and power
+* phase_gen in place, loaded by the whole circuit, gaps between phases and power
 
 * CORNER
-.param vdd=1.2
+.param vdd=1.2 vref=1.0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
 
-.include ../cells/phase_gen.spice
+.include ../cells/ladder.spice
+.include ../cells/tap_mux.spice
+.include ../cells/dac_core.spice
 .include ../cells/dac_drivers.spice
+.include ../cells/hold_bank.spice
+.include ../cells/phase_gen.spice
+.include ../cells/gate_pump.spice
+.include $ROOT/benches/trim_code.inc
+
+* SUPPLIES
+* phase_gen and dac_drivers have their own supplies so that their power can be read.
+Vsup vdd 0 PWL(0 0 150n {vdd})
+Vphase vdd_phase 0 PWL(0 0 150n {vdd})
+Vdrivers vdd_drivers 0 PWL(0 0 150n {vdd})
+Vref vref_s 0 PWL(0 0 150n {vref})
+Rref vref_s vref 20
+
+* CLOCK
+* Rising edges at 0.5, 1.0, 1.5 and 2.0 us.
+Vclk clk_s 0 PULSE(0 {vdd} 498n 2n 2n 248n 500n)
+Rclk clk_s clk 1k
+Cclk clk 0 20f
+
+* SELECTS, CODE 0xC3 ON TAP 8, CHANNEL 0
+Vcode0 code0_s 0 {vdd}
+Rcode0 code0_s code0 1k
+Vcode1 code1_s 0 {vdd}
+Rcode1 code1_s code1 1k
+Vcode2 code2_s 0 0
+Rcode2 code2_s code2 1k
+Vcode3 code3_s 0 0
+Rcode3 code3_s code3 1k
+Vcode4 code4_s 0 0
+Rcode4 code4_s code4 1k
+Vcode5 code5_s 0 0
+Rcode5 code5_s code5 1k
+Vcode6 code6_s 0 {vdd}
+Rcode6 code6_s code6 1k
+Vcode7 code7_s 0 {vdd}
+Rcode7 code7_s code7 1k
+Vtap_sel0 tap_sel0_s 0 0
+Rtap_sel0 tap_sel0_s tap_sel0 1k
+Ctap_sel0 tap_sel0 0 20f
+Vtap_sel1 tap_sel1_s 0 0
+Rtap_sel1 tap_sel1_s tap_sel1 1k
+Ctap_sel1 tap_sel1 0 20f
+Vtap_sel2 tap_sel2_s 0 0
+Rtap_sel2 tap_sel2_s tap_sel2 1k
+Ctap_sel2 tap_sel2 0 20f
+Vtap_sel3 tap_sel3_s 0 0
+Rtap_sel3 tap_sel3_s tap_sel3 1k
+Ctap_sel3 tap_sel3 0 20f
+Vtap_sel4 tap_sel4_s 0 0
+Rtap_sel4 tap_sel4_s tap_sel4 1k
+Ctap_sel4 tap_sel4 0 20f
+Vtap_sel5 tap_sel5_s 0 0
+Rtap_sel5 tap_sel5_s tap_sel5 1k
+Ctap_sel5 tap_sel5 0 20f
+Vtap_sel6 tap_sel6_s 0 0
+Rtap_sel6 tap_sel6_s tap_sel6 1k
+Ctap_sel6 tap_sel6 0 20f
+Vtap_sel7 tap_sel7_s 0 0
+Rtap_sel7 tap_sel7_s tap_sel7 1k
+Ctap_sel7 tap_sel7 0 20f
+Vtap_sel8 tap_sel8_s 0 {vdd}
+Rtap_sel8 tap_sel8_s tap_sel8 1k
+Ctap_sel8 tap_sel8 0 20f
+Vtap_sel9 tap_sel9_s 0 0
+Rtap_sel9 tap_sel9_s tap_sel9 1k
+Ctap_sel9 tap_sel9 0 20f
+Vtap_sel10 tap_sel10_s 0 0
+Rtap_sel10 tap_sel10_s tap_sel10 1k
+Ctap_sel10 tap_sel10 0 20f
+Vtap_sel11 tap_sel11_s 0 0
+Rtap_sel11 tap_sel11_s tap_sel11 1k
+Ctap_sel11 tap_sel11 0 20f
+Vtap_sel12 tap_sel12_s 0 0
+Rtap_sel12 tap_sel12_s tap_sel12 1k
+Ctap_sel12 tap_sel12 0 20f
+Vtap_sel13 tap_sel13_s 0 0
+Rtap_sel13 tap_sel13_s tap_sel13 1k
+Ctap_sel13 tap_sel13 0 20f
+Vtap_sel14 tap_sel14_s 0 0
+Rtap_sel14 tap_sel14_s tap_sel14 1k
+Ctap_sel14 tap_sel14 0 20f
+Vtap_sel15 tap_sel15_s 0 0
+Rtap_sel15 tap_sel15_s tap_sel15 1k
+Ctap_sel15 tap_sel15 0 20f
+Vch_sel0 ch_sel0_s 0 {vdd}
+Rch_sel0 ch_sel0_s ch_sel0 1k
+Cch_sel0 ch_sel0 0 20f
+Vch_sel1 ch_sel1_s 0 0
+Rch_sel1 ch_sel1_s ch_sel1 1k
+Cch_sel1 ch_sel1 0 20f
+Vch_sel2 ch_sel2_s 0 0
+Rch_sel2 ch_sel2_s ch_sel2 1k
+Cch_sel2 ch_sel2 0 20f
+Vch_sel3 ch_sel3_s 0 0
+Rch_sel3 ch_sel3_s ch_sel3 1k
+Cch_sel3 ch_sel3 0 20f
+
+* BLOCKS, CONNECTED AS IN TOBOGGAN_BIAS
+Xladder vref 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 ladder
+Xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vref
++ tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_sel5 tap_sel6 tap_sel7 tap_sel8 tap_sel9 tap_sel10 tap_sel11 tap_sel12 tap_sel13 tap_sel14 tap_sel15
++ rst rstb vlo vhi vdd 0 tap_mux
+Xphase clk dmx_off rst rstb rstd rstdb smp smpb cnv cnvb dmx dmxb vdd_phase 0 phase_gen
+Xpump clk vpp vdd 0 gate_pump
+Xdrivers code0 code1 code2 code3 code4 code5 code6 code7 rst rstb cnv
++ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 vdd_drivers 0 dac_drivers
+Xcore vlo vhi hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7
++ rst rstb rstd rstdb smp smpb trim0 trim1 trim2 trim3 trim4 mid vpp vdd 0 dac_core
+Xhold mid ch_sel0 ch_sel1 ch_sel2 ch_sel3 rst rstb dmx dmxb dmx_off vpp out0 out1 out2 out3 vdd 0 hold_bank
+
+* RECEIVER BIAS NODES
+XCload0 out0 0 cap_cmim w=11.5u l=11.5u
+XCload1 out1 0 cap_cmim w=11.5u l=11.5u
+XCload2 out2 0 cap_cmim w=11.5u l=11.5u
+XCload3 out3 0 cap_cmim w=11.5u l=11.5u
+
+* START NEAR THE CYCLE
+* Hold nodes, the pumped rail and the inner nodes of their cap_cmim start near their levels.
+.ic v(out0)=0.545 v(xhold.xch0.1)=0.545 v(xcload0.1)=0.545
++ v(out1)=0.3 v(xhold.xch1.1)=0.3 v(xcload1.1)=0.3
++ v(out2)=0.6 v(xhold.xch2.1)=0.6 v(xcload2.1)=0.6
++ v(out3)=0.9 v(xhold.xch3.1)=0.9 v(xcload3.1)=0.9
++ v(vpp)=2.3 v(xpump.xcs.1)=2.3
 
 .option num_threads=1 method=gear reltol=1e-4
 .csparam vdd_value={vdd}
 
-* SUPPLIES AND CLOCK
-Vphase vdd_phase 0 {vdd}
-Vdrivers vdd_drivers 0 {vdd}
-Vclk clk_source 0 pulse(0 {vdd} 100n 2n 2n 248n 500n)
-Rclk clk_source clk 1k
-
-* PHASE GENERATOR
-Xphase clk dmx_off rst rstb rstd rstdb smp smpb cnv cnvb dmx dmxb vdd_phase 0 phase_gen
-Cload_rstd rstd 0 2f
-Cload_rstdb rstdb 0 2f
-Vdmx_off dmx_off 0 0
-Cload_rst rst 0 50f
-Cload_rstb rstb 0 50f
-Cload_smp smp 0 20f
-Cload_smpb smpb 0 20f
-Cload_cnv cnv 0 30f
-Cload_cnvb cnvb 0 30f
-Cload_dmx dmx 0 15f
-Cload_dmxb dmxb 0 15f
-
-* CODE SOURCES
-* Edges land in every phase, so only the latched value may reach hi and lo.
-Vcode0 code_source0 0 pulse(0 {vdd} 170n 1n 1n 300n 600n)
-Vcode1 code_source1 0 pulse(0 {vdd} 420n 1n 1n 500n 1000n)
-Vcode2 code_source2 0 pulse(0 {vdd} 230n 1n 1n 700n 1400n)
-Vcode3 code_source3 0 pulse(0 {vdd} 50n 1n 1n 330n 770n)
-Vcode4 code_source4 0 pulse({vdd} 0 300n 1n 1n 450n 900n)
-Vcode5 code_source5 0 pulse(0 {vdd} 620n 1n 1n 400n 1300n)
-Vcode6 code_source6 0 pulse({vdd} 0 80n 1n 1n 260n 520n)
-Vcode7 code_source7 0 {vdd}
-Rcode0 code_source0 code0 1k
-Rcode1 code_source1 code1 1k
-Rcode2 code_source2 code2 1k
-Rcode3 code_source3 code3 1k
-Rcode4 code_source4 code4 1k
-Rcode5 code_source5 code5 1k
-Rcode6 code_source6 code6 1k
-Rcode7 code_source7 code7 1k
-
-* DAC DRIVERS
-Xdrivers code0 code1 code2 code3 code4 code5 code6 code7 rst rstb cnv
-+ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7
-+ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7
-+ vdd_drivers 0 dac_drivers
-Cload_hi0 hi0 0 8f
-Cload_hi1 hi1 0 8f
-Cload_hi2 hi2 0 8f
-Cload_hi3 hi3 0 8f
-Cload_hi4 hi4 0 8f
-Cload_hi5 hi5 0 8f
-Cload_hi6 hi6 0 8f
-Cload_hi7 hi7 0 8f
-Cload_hib0 hib0 0 8f
-Cload_hib1 hib1 0 8f
-Cload_hib2 hib2 0 8f
-Cload_hib3 hib3 0 8f
-Cload_hib4 hib4 0 8f
-Cload_hib5 hib5 0 8f
-Cload_hib6 hib6 0 8f
-Cload_hib7 hib7 0 8f
-Cload_lo0 lo0 0 8f
-Cload_lo1 lo1 0 8f
-Cload_lo2 lo2 0 8f
-Cload_lo3 lo3 0 8f
-Cload_lo4 lo4 0 8f
-Cload_lo5 lo5 0 8f
-Cload_lo6 lo6 0 8f
-Cload_lo7 lo7 0 8f
-Cload_lob0 lob0 0 8f
-Cload_lob1 lob1 0 8f
-Cload_lob2 lob2 0 8f
-Cload_lob3 lob3 0 8f
-Cload_lob4 lob4 0 8f
-Cload_lob5 lob5 0 8f
-Cload_lob6 lob6 0 8f
-Cload_lob7 lob7 0 8f
-
 .control
-save rst rstb smp smpb cnv cnvb dmx dmxb i(vphase) i(vdrivers)
-+ code0 code1 code2 code3 code4 code5 code6 code7
-+ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7
-+ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7
-tran 0.05n 3.2u 0 0.2n
-
+save rst rstb rstd rstdb smp smpb cnv dmx dmx_off xhold.gate0 hi0 hib0 lo0 lob0 hi7 hib7 lo7 lob7 i(vphase) i(vdrivers)
+tran 10n 2.3u uic
 let vh = vdd_value/2
-let vlow = 0.1*vdd_value
-let vhigh = 0.9*vdd_value
-let big = 1
-let dmx_rst = big
-let cnv_rst = big
-let rst_smp = big
-let smp_cnv = big
-let smp_dmx = big
-let width_min = big
-let width_max = 0
-let skew = 0
-let bbm = big
-let glitches = 0
-let driver_errors = 0
-let missed = 0
+let high = 0.8*vdd_value
+let low = 0.2*vdd_value
 
-* CYCLES 2 TO 6
-let k = 2
-while k <= 6
-  let t0 = 101n + (k - 1)*500n
-  let before = t0 - 20n
-  let after = t0 + 20n
-  let share = t0 + 230n
-  let t1 = t0 + 500n
+* CYCLE 1, FALLING EDGE
+let td = 1.249e-06 - 5n
+meas tran rst_off0 when v(rst)=$&vh fall=1 td=$&td
+meas tran rstb_off0 when v(rstb)=$&vh rise=1 td=$&td
+meas tran rstdb_on0 when v(rstdb)=$&vh rise=1 td=$&td
+meas tran rstd_on0 when v(rstd)=$&vh fall=1 td=$&td
+meas tran smp_off0 when v(smp)=$&vh fall=1 td=$&td
+meas tran smpb_off0 when v(smpb)=$&vh rise=1 td=$&td
+meas tran cnv_on0 when v(cnv)=$&vh rise=1 td=$&td
+meas tran rst_high0 when v(rst)=$&high fall=1 td=$&td
+meas tran rst_low0 when v(rst)=$&low fall=1 td=$&td
+let td = cnv_on0
+meas tran smp_on0 when v(smp)=$&vh rise=1 td=$&td
+meas tran smpb_on0 when v(smpb)=$&vh fall=1 td=$&td
+meas tran lo0_off0 when v(lo0)=$&vh fall=1 td=$&td
+meas tran lob0_off0 when v(lob0)=$&vh rise=1 td=$&td
+meas tran hi0_on0 when v(hi0)=$&vh rise=1 td=$&td
+meas tran hib0_on0 when v(hib0)=$&vh fall=1 td=$&td
+meas tran lo7_off0 when v(lo7)=$&vh fall=1 td=$&td
+meas tran lob7_off0 when v(lob7)=$&vh rise=1 td=$&td
+meas tran hi7_on0 when v(hi7)=$&vh rise=1 td=$&td
+meas tran hib7_on0 when v(hib7)=$&vh fall=1 td=$&td
+let td = cnv_on0 - 5n
 
-  * phase edges, each preset so a missed event shows
-  let dmx_fall = -1
-  let cnv_fall = -1
-  let rst_rise = -1
-  let rst_fall = -1
-  let smp_fall = -1
-  let cnv_rise = -1
-  let smp_rise = -1
-  let dmx_rise = -1
-  meas tran dmx_fall when v(dmx)=$&vh fall=1 td=$&before
-  meas tran cnv_fall when v(cnv)=$&vh fall=1 td=$&before
-  meas tran rst_rise when v(rst)=$&vh rise=1 td=$&before
-  meas tran rst_fall when v(rst)=$&vh fall=1 td=$&after
-  meas tran smp_fall when v(smp)=$&vh fall=1 td=$&before
-  meas tran cnv_rise when v(cnv)=$&vh rise=1 td=$&after
-  meas tran smp_rise when v(smp)=$&vh rise=1 td=$&share
-  meas tran dmx_rise when v(dmx)=$&vh rise=1 td=$&share
-  if dmx_fall < 0 | cnv_fall < 0 | rst_rise < 0 | rst_fall < 0
-    let missed = missed + 1
-  end
-  if smp_fall < 0 | cnv_rise < 0 | smp_rise < 0 | dmx_rise < 0
-    let missed = missed + 1
-  end
-  let dmx_rst = min(dmx_rst, rst_rise - dmx_fall)
-  let cnv_rst = min(cnv_rst, rst_rise - cnv_fall)
-  let rst_smp = min(rst_smp, smp_fall - rst_fall)
-  let smp_cnv = min(smp_cnv, cnv_rise - smp_fall)
-  let smp_dmx = min(smp_dmx, dmx_rise - smp_rise)
-  let width_min = min(width_min, rst_fall - rst_rise)
-  let width_max = max(width_max, rst_fall - rst_rise)
+* CYCLE 1, RISING EDGE
+let td = 1.499e-06 - 5n
+meas tran gate_off0 when v(xhold.gate0)=$&vh fall=1 td=$&td
+meas tran dmx_off0 when v(dmx)=$&vh fall=1 td=$&td
+meas tran rst_on0 when v(rst)=$&vh rise=1 td=$&td
+meas tran rstb_on0 when v(rstb)=$&vh fall=1 td=$&td
+meas tran cnv_off0 when v(cnv)=$&vh fall=1 td=$&td
+meas tran hi0_off0 when v(hi0)=$&vh fall=1 td=$&td
+meas tran hib0_off0 when v(hib0)=$&vh rise=1 td=$&td
+meas tran lo0_on0 when v(lo0)=$&vh rise=1 td=$&td
+meas tran lob0_on0 when v(lob0)=$&vh fall=1 td=$&td
+meas tran hi7_off0 when v(hi7)=$&vh fall=1 td=$&td
+meas tran hib7_off0 when v(hib7)=$&vh rise=1 td=$&td
+meas tran lo7_on0 when v(lo7)=$&vh rise=1 td=$&td
+meas tran lob7_on0 when v(lob7)=$&vh fall=1 td=$&td
 
-  * complements, both edges of each pair
-  let rstb_fall = -1
-  let rstb_rise = -1
-  let smpb_rise = -1
-  let smpb_fall = -1
-  let cnvb_fall = -1
-  let cnvb_rise = -1
-  let dmxb_rise = -1
-  let dmxb_fall = -1
-  meas tran rstb_fall when v(rstb)=$&vh fall=1 td=$&before
-  meas tran rstb_rise when v(rstb)=$&vh rise=1 td=$&after
-  meas tran smpb_rise when v(smpb)=$&vh rise=1 td=$&before
-  meas tran smpb_fall when v(smpb)=$&vh fall=1 td=$&share
-  meas tran cnvb_rise when v(cnvb)=$&vh rise=1 td=$&before
-  meas tran cnvb_fall when v(cnvb)=$&vh fall=1 td=$&after
-  meas tran dmxb_rise when v(dmxb)=$&vh rise=1 td=$&before
-  meas tran dmxb_fall when v(dmxb)=$&vh fall=1 td=$&share
-  let skew = max(skew, abs(rstb_fall - rst_rise))
-  let skew = max(skew, abs(rstb_rise - rst_fall))
-  let skew = max(skew, abs(smpb_rise - smp_fall))
-  let skew = max(skew, abs(smpb_fall - smp_rise))
-  let skew = max(skew, abs(cnvb_rise - cnv_fall))
-  let skew = max(skew, abs(cnvb_fall - cnv_rise))
-  let skew = max(skew, abs(dmxb_rise - dmx_fall))
-  let skew = max(skew, abs(dmxb_fall - dmx_rise))
+* CYCLE 1, GAPS
+let dmx_rst0 = min(rst_on0, rstb_on0) - gate_off0
+let dmx_plate0 = min(min(hi0_off0, hib0_off0), min(hi7_off0, hib7_off0)) - gate_off0
+let rst_smp0 = min(smp_off0, smpb_off0) - max(rst_off0, rstb_off0)
+let rst_dummy0 = min(rstdb_on0, rstd_on0) - max(rst_off0, rstb_off0)
+let smp_cnv0 = cnv_on0 - max(smp_off0, smpb_off0)
+let cnv_share0 = min(smp_on0, smpb_on0) - cnv_on0
+let hi_lo0 = min(min(min(hi0_on0, hib0_on0) - max(lo0_off0, lob0_off0), min(lo0_on0, lob0_on0) - max(hi0_off0, hib0_off0)), min(min(hi7_on0, hib7_on0) - max(lo7_off0, lob7_off0), min(lo7_on0, lob7_on0) - max(hi7_off0, hib7_off0)))
+let ramp0 = rst_low0 - rst_high0
 
-  * no extra edges between the measured ones
-  let from = rst_fall + 5n
-  let to = t1 - 5n
-  meas tran rst_stray max v(rst) from=$&from to=$&to
-  let from = cnv_rise + 5n
-  meas tran cnv_stray min v(cnv) from=$&from to=$&to
-  let from = t0 + 5n
-  let to = share
-  meas tran dmx_stray max v(dmx) from=$&from to=$&to
-  let from = smp_rise + 5n
-  let to = t1 + 20n
-  meas tran smp_stray min v(smp) from=$&from to=$&to
-  if rst_stray > vlow | cnv_stray < vhigh | dmx_stray > vlow | smp_stray < vhigh
-    let glitches = glitches + 1
-  end
+* CYCLE 2, FALLING EDGE
+let td = 1.749e-06 - 5n
+meas tran rst_off1 when v(rst)=$&vh fall=1 td=$&td
+meas tran rstb_off1 when v(rstb)=$&vh rise=1 td=$&td
+meas tran rstdb_on1 when v(rstdb)=$&vh rise=1 td=$&td
+meas tran rstd_on1 when v(rstd)=$&vh fall=1 td=$&td
+meas tran smp_off1 when v(smp)=$&vh fall=1 td=$&td
+meas tran smpb_off1 when v(smpb)=$&vh rise=1 td=$&td
+meas tran cnv_on1 when v(cnv)=$&vh rise=1 td=$&td
+meas tran rst_high1 when v(rst)=$&high fall=1 td=$&td
+meas tran rst_low1 when v(rst)=$&low fall=1 td=$&td
+let td = cnv_on1
+meas tran smp_on1 when v(smp)=$&vh rise=1 td=$&td
+meas tran smpb_on1 when v(smpb)=$&vh fall=1 td=$&td
+meas tran lo0_off1 when v(lo0)=$&vh fall=1 td=$&td
+meas tran lob0_off1 when v(lob0)=$&vh rise=1 td=$&td
+meas tran hi0_on1 when v(hi0)=$&vh rise=1 td=$&td
+meas tran hib0_on1 when v(hib0)=$&vh fall=1 td=$&td
+meas tran lo7_off1 when v(lo7)=$&vh fall=1 td=$&td
+meas tran lob7_off1 when v(lob7)=$&vh rise=1 td=$&td
+meas tran hi7_on1 when v(hi7)=$&vh rise=1 td=$&td
+meas tran hib7_on1 when v(hib7)=$&vh fall=1 td=$&td
+let td = cnv_on1 - 5n
 
-  * drivers, latched bit against hi and lo
-  foreach bit 0 1 2 3 4 5 6 7
-    let taken = rst_fall - 1n
-    let from = rst_rise + 5n
-    let to = rst_fall - 5n
-    meas tran code_taken find v(code$bit) at=$&taken
-    meas tran hi_reset max v(hi$bit) from=$&from to=$&to
-    meas tran lo_reset min v(lo$bit) from=$&from to=$&to
-    if hi_reset > vlow | lo_reset < vhigh
-      let driver_errors = driver_errors + 1
-    end
-    let from = cnv_rise + 10n
-    let to = t1 - 2n
-    meas tran hi_min min v(hi$bit) from=$&from to=$&to
-    meas tran hi_max max v(hi$bit) from=$&from to=$&to
-    meas tran lo_min min v(lo$bit) from=$&from to=$&to
-    meas tran lo_max max v(lo$bit) from=$&from to=$&to
-    if code_taken > vh
-      if hi_min < vhigh | lo_max > vlow
-        let driver_errors = driver_errors + 1
-      end
-      * break-before-make at both convert edges
-      let lo_fall = -1
-      let lob_rise = -1
-      let hi_rise = -1
-      let hib_fall = -1
-      let hi_fall = -1
-      let hib_rise = -1
-      let lo_rise = -1
-      let lob_fall = -1
-      let t1_before = t1 - 20n
-      meas tran lo_fall when v(lo$bit)=$&vh fall=1 td=$&after
-      meas tran lob_rise when v(lob$bit)=$&vh rise=1 td=$&after
-      meas tran hi_rise when v(hi$bit)=$&vh rise=1 td=$&after
-      meas tran hib_fall when v(hib$bit)=$&vh fall=1 td=$&after
-      meas tran hi_fall when v(hi$bit)=$&vh fall=1 td=$&t1_before
-      meas tran hib_rise when v(hib$bit)=$&vh rise=1 td=$&t1_before
-      meas tran lo_rise when v(lo$bit)=$&vh rise=1 td=$&t1_before
-      meas tran lob_fall when v(lob$bit)=$&vh fall=1 td=$&t1_before
-      if lo_fall < 0 | lob_rise < 0 | hi_rise < 0 | hib_fall < 0
-        let missed = missed + 1
-      end
-      if hi_fall < 0 | hib_rise < 0 | lo_rise < 0 | lob_fall < 0
-        let missed = missed + 1
-      end
-      let bbm = min(bbm, min(hi_rise, hib_fall) - max(lo_fall, lob_rise))
-      let bbm = min(bbm, min(lo_rise, lob_fall) - max(hi_fall, hib_rise))
-    else
-      if hi_max > vlow | lo_min < vhigh
-        let driver_errors = driver_errors + 1
-      end
-    end
-  end
-  let k = k + 1
-end
+* CYCLE 2, RISING EDGE
+let td = 1.999e-06 - 5n
+meas tran gate_off1 when v(xhold.gate0)=$&vh fall=1 td=$&td
+meas tran dmx_off1 when v(dmx)=$&vh fall=1 td=$&td
+meas tran rst_on1 when v(rst)=$&vh rise=1 td=$&td
+meas tran rstb_on1 when v(rstb)=$&vh fall=1 td=$&td
+meas tran cnv_off1 when v(cnv)=$&vh fall=1 td=$&td
+meas tran hi0_off1 when v(hi0)=$&vh fall=1 td=$&td
+meas tran hib0_off1 when v(hib0)=$&vh rise=1 td=$&td
+meas tran lo0_on1 when v(lo0)=$&vh rise=1 td=$&td
+meas tran lob0_on1 when v(lob0)=$&vh fall=1 td=$&td
+meas tran hi7_off1 when v(hi7)=$&vh fall=1 td=$&td
+meas tran hib7_off1 when v(hib7)=$&vh rise=1 td=$&td
+meas tran lo7_on1 when v(lo7)=$&vh rise=1 td=$&td
+meas tran lob7_on1 when v(lob7)=$&vh fall=1 td=$&td
 
-* POWER OVER FIVE CYCLES
-meas tran phase_current avg i(vphase) from=601n to=3101n
-meas tran drivers_current avg i(vdrivers) from=601n to=3101n
-let phase_power = -phase_current*vdd_value*1e6
-let drivers_power = -drivers_current*vdd_value*1e6
+* CYCLE 2, GAPS
+let dmx_rst1 = min(rst_on1, rstb_on1) - gate_off1
+let dmx_plate1 = min(min(hi0_off1, hib0_off1), min(hi7_off1, hib7_off1)) - gate_off1
+let rst_smp1 = min(smp_off1, smpb_off1) - max(rst_off1, rstb_off1)
+let rst_dummy1 = min(rstdb_on1, rstd_on1) - max(rst_off1, rstb_off1)
+let smp_cnv1 = cnv_on1 - max(smp_off1, smpb_off1)
+let cnv_share1 = min(smp_on1, smpb_on1) - cnv_on1
+let hi_lo1 = min(min(min(hi0_on1, hib0_on1) - max(lo0_off1, lob0_off1), min(lo0_on1, lob0_on1) - max(hi0_off1, hib0_off1)), min(min(hi7_on1, hib7_on1) - max(lo7_off1, lob7_off1), min(lo7_on1, lob7_on1) - max(hi7_off1, hib7_off1)))
+let ramp1 = rst_low1 - rst_high1
 
 * FIGURES
-let x = dmx_rst*1e9
-echo "dmx_fall_to_rst_rise_ns = $&x"
-let x = cnv_rst*1e9
-echo "cnv_fall_to_rst_rise_ns = $&x"
-let x = rst_smp*1e9
-echo "rst_fall_to_smp_fall_ns = $&x"
-let x = smp_cnv*1e9
-echo "smp_fall_to_cnv_rise_ns = $&x"
-let x = smp_dmx*1e9
-echo "smp_rise_to_dmx_rise_ns = $&x"
-let x = width_min*1e9
-echo "rst_width_ns = $&x"
-let x = width_max*1e9
-echo "rst_width_max_ns = $&x"
-let x = skew*1e9
-echo "complement_skew_ns = $&x"
-let x = bbm*1e9
-echo "bbm_min_ns = $&x"
-echo "glitches = $&glitches"
-echo "driver_errors = $&driver_errors"
-echo "missed_measures = $&missed"
-echo "phase_gen_power_uw = $&phase_power"
-echo "dac_drivers_power_uw = $&drivers_power"
-shell cat /proc/self/stat | xargs -n1 | sed -n -e 4p | xargs ps --no-headers -o ppid -p | xargs -I P cat /proc/P/stat | xargs -n1 | sed -n -e 14p -e 15p | paste -sd+ | bc | xargs -I T echo T / 100 | bc -l | xargs printf %.2f | xargs echo cpu_seconds EQ | sed -e s/EQ/=/ -e x -e G
+let x = min(dmx_rst0, dmx_rst1)*1e9
+echo "gap_dmx_rst_ns = $&x"
+let x = min(dmx_plate0, dmx_plate1)*1e9
+echo "gap_dmx_plate_ns = $&x"
+let x = min(rst_smp0, rst_smp1)*1e9
+echo "gap_rst_smp_ns = $&x"
+let x = min(rst_dummy0, rst_dummy1)*1e9
+echo "gap_rst_dummy_ns = $&x"
+let x = min(smp_cnv0, smp_cnv1)*1e9
+echo "gap_smp_cnv_ns = $&x"
+let x = min(cnv_share0, cnv_share1)*1e9
+echo "gap_cnv_share_ns = $&x"
+let x = min(hi_lo0, hi_lo1)*1e9
+echo "gap_hi_lo_ns = $&x"
+let x = min(dmx_rst0, dmx_rst1)*1e9
+echo "latch_margin_ns = $&x"
+let x = max(ramp0, ramp1)*1e9
+echo "rst_ramp_ns = $&x"
+meas tran phase_current avg i(vphase) from=1.249u to=2.249u
+meas tran drivers_current avg i(vdrivers) from=1.249u to=2.249u
+let x = -phase_current*vdd_value*1e6
+echo "phase_gen_power_uw = $&x"
+let x = -drivers_current*vdd_value*1e6
+echo "dac_drivers_power_uw = $&x"
+* CPU seconds of this run from /proc, since ngspice substitutes quotes, dollars and braces in shell lines.
+shell cat /proc/self/stat | xargs -n1 | sed -n -e 4p | xargs ps --no-headers -o ppid -p | xargs -I P cat /proc/P/stat | xargs -n1 | sed -n -e 14p -e 15p | paste -sd+ | bc | xargs -I T echo T / 100 | bc -l | xargs printf %.2f | xargs echo cpu_s EQ | sed -e s/EQ/=/
+shell cat /proc/self/stat | xargs -n1 | sed -n -e 4p | xargs ps --no-headers -o ppid -p | xargs -I P cat /proc/P/stat | xargs -n1 | sed -n -e 14p -e 15p | paste -sd+ | bc | xargs -I T echo T / 100 / 4.6 | bc -l | xargs printf %.2f | xargs echo cpu_s_per_cycle EQ | sed -e s/EQ/=/
 .endc
 
 .end

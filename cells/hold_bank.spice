@@ -129,8 +129,17 @@ XMdm3 mid gateb3 mid vss sg13_hv_nmos w=0.35u l=0.45u as=0.119p ad=0.119p ps=1.3
 XCh3 out3 vss cap_cmim w=51.6u l=51.6u   ; as channel 0
 
 * DEMUX OFF SENSE
-XMoff_n dmx_off dmx vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; min size, one gate load
-XMoff_p dmx_off dmx vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; twice n for mobility
+* dmx_off rises only once every demux gate is below an hv nMOS threshold, as seen by an hv
+* nMOS with its source at 0 V. The pMOS stack is hv because its gates swing to vpp.
+XMoff_n0 dmx_off gate0 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; strong against the stack, trips near threshold
+XMoff_n1 dmx_off gate1 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMoff_n2 dmx_off gate2 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMoff_n3 dmx_off gate3 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMoff_p0 dmx_off gate0 off_stack0 vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; minimum hv
+XMoff_p1 off_stack0 gate1 off_stack1 vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_p2 off_stack1 gate2 off_stack2 vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_p3 off_stack2 gate3 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Cwire_dmx_off dmx_off vss 2f
 
 * WIRE
 Cwire_mid mid vss 5f
