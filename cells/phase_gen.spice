@@ -46,12 +46,12 @@ Xrst_set_inv rst_set_n rst_set vdd vss phase_inv
 
 * RESET DRIVERS
 * The pull-down of rst and the pull-up of rstb are deliberately weak, so the reset switch
-* turns off over a slow ramp and its channel charge leaves through the stiff vlo side.
-* Both ramps are matched, so the nMOS and pMOS overlaps cancel once the channel is gone.
+* turns off over a ramp of a few ns and most of its channel charge leaves through vlo.
+* The same ramp makes the gap to the sampling switch.
 XMrst_p rst rst_set_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; fast start of reset
-XMrst_n rst rst_set_n vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, slow end of reset
+XMrst_n rst rst_set_n vss vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, slow end of reset
 XMrstb_n rstb rst_set vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; fast start of reset
-XMrstb_p rstb rst_set vdd vdd sg13_lv_pmos w=0.45u l=1u as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; weak, matched to the rst pull-down
+XMrstb_p rstb rst_set vdd vdd sg13_lv_pmos w=0.45u l=5u as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; weak, matched to the rst pull-down
 
 * RESET OFF SENSE
 Xrst_low rst rst_low vdd vss phase_sense_low
@@ -60,7 +60,7 @@ Xrstb_high_inv rstb_high_n rstb_high vdd vss phase_inv
 Xrst_off rst_low rstb_high rst_off_n vdd vss phase_nand2
 
 * DUMMY RESET
-* The dummies take their charge only after both reset gates are sensed off.
+* rstd and rstdb move only after both reset gates are sensed off.
 Xdummy_n rst_off_n rstdb vdd vss phase_inv
 Xdummy_p rstdb rstd vdd vss phase_inv
 

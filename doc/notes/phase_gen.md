@@ -1,27 +1,129 @@
-# phase_gen and dac_drivers design failures
+# phase_gen and dac_drivers
 
-## Narrow rppd is a distributed line
+## Design
 
-The first draft built every delay as an rppd at w=0.5u into a small cap_cmim. The kit models rppd with its own capacitance to the substrate (90 aF/um² of area and 25 aF/um of edge), about 95 aF per um of length at w=0.5u. A 1.2 Mohm resistor (2400 um) therefore carries about 230 fF of its own, and the draft came out five times slower than planned, with 3.3 uW at tt.
+Every phase edge is taken from a clock edge through a few ordinary gates, and every gap between two switches from the sensed gate of the first one. There is no RC one-shot, no delay capacitor and no current-starved stage. The only slow nodes are rst and rstb, whose last drivers are deliberately weak.
 
-We kept rppd only where it is required, in the reset one-shot, and sized it as a distributed line. The minimum charge for a given delay is reached with almost all of the capacitance in the line itself, so the far-end cap_cmim is only 6 fF. The short delays became current-limited inverters instead (see below).
+| Phase | Starts when | Ends when |
+|---|---|---|
+| reset (rst, rstb) | clock high and `dmx_off` high (every demux gate sensed off) | clock low; rst then falls over a few ns |
+| sampling switch off (smp, smpb) | clock low and both reset gates sensed off | share starts |
+| convert (cnv, cnvb) | both sampling gates sensed off (a set-reset latch) | the next reset request |
+| share (smp, then dmx) | cnv sensed high, after three more inverters | the rising clock edge (dmx falls first) |
+| dummy reset (rstd, rstdb) | both reset gates sensed off | reset gates sensed on |
 
-## One-shot line charged for the whole clock-high phase
+A gate is sensed off by a skewed inverter on the switch's own gate net. `phase_sense_low` has a 1 um nMOS against a 0.15 um pMOS, so its output rises only once an nMOS gate is near an lv threshold, which is where an nMOS switch with its source at 0 V turns off. `phase_sense_high` is its mirror for a pMOS gate. `rstdb` is the sensed "reset off" signal and also enables the sampling switch drop.
 
-Fed from the armed clock, the line kept charging until the falling clock edge, about 0.64 uW on its own. It is now fed from rst_int, which falls as soon as the detector fires. A NAND pair holds the fired state until the clock falls, and rstb empties the far end, so the line charges only while reset lasts and the detector crosses its trip point once per cycle.
+The reset drivers have a strong pull-up on rst and a strong pull-down on rstb, so reset starts quickly. The pull-down of rst (0.15/5 um) and the pull-up of rstb (0.45/5 um) are weak, so the reset switch turns off over about 5 ns (80% to 20% of rst) and the sense waits for the end of that ramp. This is the only long-channel device pair in the block, and it is an output stage, not a delay stage.
 
-## Long-L inverters load the clock
+`hold_bank` reports `dmx_off` from a NOR of the four demux gates built from sg13_hv devices (four 0.6/0.45 um nMOS in parallel, four minimum hv pMOS in series), because the gates swing to `vpp`. It trips near an hv nMOS threshold. This replaces the inverter from `dmx` that stood in before. The demux gate drive of `hold_bank` is being redesigned on its own, and that design will bring its own sense.
 
-Delay inverters with L=10u on their inputs put about 20 fF of gate on clk_buf and on each delayed node, roughly 0.35 uW in all. The long devices now sit in series with a minimum switch and have their gates on a rail, so the switching nodes see only minimum gates. Their delay also moves little across corners, because the hot fast corner and the cold slow corner largely cancel for long channels.
+`dac_drivers` is eight instances of `driver_slice`, one a bit. A slice holds the code latch (transparent while rst is high), a NAND of cnv and the latched bit, and two cross-coupled NAND paths. The hi gates can turn on only once `lo` is sensed below an nMOS threshold, and the lo gates only once `hi` is. The sense watches the nMOS gate because it is the last of each pair to turn off (the pMOS gate is driven one inverter earlier). The starved delay (XM5, XM6 with L of 4 and 10 um) is gone.
 
-## smp fell less than 2 ns after rst
+`dac_core` has equal 2 um nMOS and pMOS reset devices on the top plate and equal 1 um devices on the lsb node, to balance the two overlaps after cut-off. The half-size reset dummies are removed (see below), so `rstd` and `rstdb` have no load in `dac_core`. The ports stay.
 
-With a 6 fF node on the sample delay, smp fell only 0.1 to 0.8 ns after rst, since rst passes two inverters loaded with 50 fF. The node now carries 19 fF (XC3) and the convert delay 14 fF (XC4).
+## Gaps
 
-## Power above the allocation
+`benches/phase_gen.sp` runs the whole circuit (every block as transistors, each block with its own instance so that phase_gen and dac_drivers have their own supplies) for 2.3 us with code 0xC3 on tap 8 and channel 0 selected. The holds, `vpp` and their cap_cmim inner nodes start near their levels. The clock comes through 1 kΩ with 2 ns edges. The bench measures two cycles and prints the smaller value of each gap.
 
-At tt the block takes 1.77 uW against 1.5 uW. The output loads alone take 0.66 uW, the one-shot line about 0.4 uW, and the delay caps XC1, XC3 and XC4 about 0.13 uW. An rhigh line of the same delay would carry roughly 2.3 times less charge, but the one-shot is specified in rppd, so this is left open.
+Every gap is taken between 50% crossings of the switch gates (0.5·vdd, also for the demux gate). The first switch counts as off when the later of its two gates crosses, the next as on when the earlier of its two gates crosses.
 
-## CPU seconds from the deck
+| Figure | Meaning |
+|---|---|
+| gap_dmx_rst_ns | demux gate of channel 0 falling to the first of rst and rstb moving |
+| latch_margin_ns | the same edge pair, since the select and code latches open with rst |
+| gap_dmx_plate_ns | demux gate falling to the first bottom-plate gate of bits 0 and 7 moving |
+| gap_rst_smp_ns | last reset gate off to first sampling gate off |
+| gap_rst_dummy_ns | last reset gate off to the first of rstd and rstdb |
+| gap_smp_cnv_ns | last sampling gate off to cnv rising |
+| gap_cnv_share_ns | cnv rising to the first sampling gate on |
+| gap_hi_lo_ns | break-before-make between the lo and hi gates of bits 0 and 7, both convert edges |
+| rst_ramp_ns | rst from 80% to 20% at the end of reset |
 
-ngspice strips quotes and backslashes from a `shell` line, substitutes every `$`, and treats braces as its own syntax. The bench therefore reads the CPU ticks of its parent process from /proc with a pipeline that uses none of these characters.
+Schematic, `benches/phase_gen.sp` run by hand with the kit's corner libraries. `signoff sim signoff/toboggan_bias.toml phase_gen --corner tt` gave the same gaps and power (61.7 CPU s).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gap_dmx_rst_ns | 4.19 | 9.24 | 2.55 |
+| latch_margin_ns | 4.19 | 9.24 | 2.55 |
+| gap_dmx_plate_ns | 4.41 | 9.68 | 2.70 |
+| gap_rst_smp_ns | 1.40 | 1.93 | 1.53 |
+| gap_rst_dummy_ns | 1.23 | 1.65 | 1.42 |
+| gap_smp_cnv_ns | 0.35 | 0.60 | 0.25 |
+| gap_cnv_share_ns | 0.26 | 0.45 | 0.18 |
+| gap_hi_lo_ns | 0.13 | 0.22 | 0.09 |
+| rst_ramp_ns | 4.72 | 5.23 | 5.03 |
+| cpu_s (2.3 us) | 67.8 | 68.6 | 62.5 |
+
+Four of the nine gaps miss the 2 ns line at every corner: gap_rst_smp_ns (1.4 to 1.9 ns), gap_smp_cnv_ns, gap_cnv_share_ns and gap_hi_lo_ns.
+
+The demux gaps come from the hv NOR, whose series pMOS stack rises slowly, and the reset-to-sampling gap from the weak rst ramp. The other three gaps are a sense gate and one or two gates into small loads, 0.1 to 0.6 ns. Note that the sampling switch and the bottom-plate switches share no node, so only gap_rst_smp_ns and gap_hi_lo_ns are non-overlap of switches on one node. We tried weak output stages on smp and smpb (0.15/6 um and 0.45/6 um), which brought gap_rst_smp_ns to 7.4 ns and gap_cnv_share_ns to 4.2 ns at tt, but gap_smp_cnv_ns stayed at 1.2 ns, the cycle cost rose by about half and the ff_hot run stopped with 'timestep too small' (see below). Getting 2 ns at ff_hot from ordinary gates takes about 150 minimum inverters (12 ps each at ff_hot), so the remaining gaps need either slow output stages, which cost simulation time, or a looser rule for switches that share no node.
+
+## Top-plate residue
+
+A quick deck per tap (not committed) runs the same whole circuit with code 0x00 and no channel selected, so the top plate, lsb and mid float from the end of reset through share while every bottom plate stays on vlo. The residue is V(top) − V(vlo) 20 ns and 200 ns after rst falls through 0.3 V, extrapolated back to that time, since leakage moves the floating top plate by up to 0.5 mV in 180 ns at ff_hot. A variant with the sampling switch held on gave the same figure within 1 uV at tt, so the sampling switch adds nothing here and the figure is the reset's own.
+
+| Level | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vlo = 0 V (tap 0) | −184 | −195 | −148 |
+| mid-scale (tap 8) | −226 | −206 | −257 |
+| top segment (tap 15) | +289 | +205 | +354 |
+
+Residue in uV, schematic, whole circuit with the weak reset drivers as committed, second measured cycle. At ff_hot the two reads 180 ns apart differ by 0.4 to 0.6 mV, so its figures rest on the extrapolation.
+
+This is far above the 10 uV line for residual charge after reset. The sign follows the carrier of the conducting device (electrons at tap 0, holes at tap 15), so channel charge reaches the top plate. A slower ramp does not cure it. Read 200 ns after reset at tt, the weak devices at L = 15 um (about 14 ns from 90% to 10%) moved tap 0 from −116 to −22 uV but tap 15 from +288 to +400 uV, and with rstb matched to rst at L = 15 um tap 0 read −254 uV. A 1 um pull-down (about 1 ns) read −335 uV at tap 8 against −254 uV at 5 um. The likely cause is that vlo is not stiff on this time scale: during reset the top plate and vlo are tied together through the whole DAC, so both ends of the switch see only the small capacitance to ground (about 80 fF) behind the ladder tap. The channel charge lifts both, and whatever has not drained through the tap when the switch opens stays on the floating network. This is not solved.
+
+## Simulation time
+
+The 2.3 us bench costs 56 to 61 CPU s at tt and ff_hot (`cpu_s`), with the first 0.5 us spent in power-up. Per steady cycle we counted Newton iterations with `rusage` from two runs of different length (schematic, tt, on a shared machine):
+
+| Design | Iterations a cycle | CPU s a cycle |
+|---|---|---|
+| previous phase_gen and dac_drivers (one-shot, starved delays) | 2930 | 13.0 |
+| sensed phases, rst pull-down L = 1 um | 2000 | 10.3 |
+| sensed phases, rst pull-down L = 5 um (as committed) | 2310 | 15.1 |
+
+The last CPU figure was taken while another simulation shared the core, so it reads high.
+
+Almost every time point sits in the 10 ns after each clock edge (about 130 points each), and the rest of the cycle costs about 20. The 4 s a cycle target is not met. The cost of one iteration on this machine was about 5 ms, against about 2.6 ms in the earlier record, so the iteration count is the fairer comparison.
+
+## Power
+
+Average supply power over two cycles, schematic, from the same runs as the gaps:
+
+| Block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase_gen | 0.62 uW | 0.42 uW | 1.17 uW |
+| dac_drivers | 0.38 uW | 0.29 uW | 0.58 uW |
+
+The previous phase_gen took 1.23 uW at tt in the same bench. Much of the remaining power is crowbar current in the sense gates while rst and rstb ramp.
+
+## Design failures
+
+### Share chain of the wrong polarity
+
+In the first draft the share signal came through an odd number of inverters from cnv, so `share_n` was low outside convert and smp never fell. The chain now has three inverters to `share_n` and four to `share`.
+
+### The bench ran at a 0.1 ns maximum step
+
+`tran 0.1n 2.3u` limits the step to 0.1 ns in ngspice, and the first run crawled at about 55 s a cycle. The bench now uses `tran 10n`, as the other whole-circuit decks do.
+
+### Dummies on the top plate with a slow reset
+
+With the half-size dummies of the previous design (0.5 um nMOS on rstdb, 1 um pMOS on rstd), switched only after both reset gates were sensed off, V(top) − V(vlo) at tap 8 fell by 1.4 mV in the 0.2 ns in which the dummies turned on, with the sampling switch still on. Once the slow reset sends most of the channel charge to vlo, a dummy sized for half of it takes charge that is no longer there. The dummies are removed.
+
+### rstb slower than rst
+
+With the rst pull-down at 0.15/1 um and the rstb pull-up at 0.3/1 um, rstb was still at 0.67 V when rst had fallen to 0.14 V, so the pMOS overlap kept pushing the top plate up after the nMOS had cut off. The pMOS is now 0.45 um wide. rstb still lags (by 8 ns at mid-rail with both devices at L = 15 um), but matching the ramps exactly with a 0.9 um pMOS at L = 5 um made tap 0 worse (−200 against −116 uV, read 200 ns after reset at tt) and tap 15 no better (+320 against +288 uV), so the balance is not settled.
+
+### A residue read in the middle of the vlo recovery
+
+The first residue deck read V(top) − V(vlo) just before the sampling switch moved, about 0.6 ns after rst crossed mid-rail. vlo was still recovering from the reset charge (−3 mV at tap 8), so the reading mixed that recovery in and moved by several hundred uV from cycle to cycle. The deck now reads the residue in share with the bottom plates on vlo.
+
+### Weak sampling-switch drivers
+
+Output stages of L = 6 um on smp and smpb gave the wide gaps listed above, but the bench cost 16.7 s a cycle at tt against 10.9 s, phase_gen power rose to 0.93 uW at tt and 2.7 uW at ff_hot (crowbar in the sense gates on the slow edges), and the ff_hot run stopped with 'timestep too small' at 1.76 us. They were taken out again.
+
+### 'timestep too small' on trim0
+
+After the reset devices were resized, the whole-circuit decks stopped during power-up at tt (72 ns) and the bench stopped at ss_cold (1.01 us), both naming `trim0`, as the function and static decks do. A 150 ns supply ramp carried the power-up, and `rshunt=1e12` carries the ss_cold run. Neither is a fix, because the cause is not found yet.
