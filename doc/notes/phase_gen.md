@@ -127,3 +127,7 @@ Output stages of L = 6 um on smp and smpb gave the wide gaps listed above, but t
 ### 'timestep too small' on trim0
 
 After the reset devices were resized, the whole-circuit decks stopped during power-up at tt (72 ns) and the bench stopped at ss_cold (1.01 us), both naming `trim0`, as the function and static decks do. A 150 ns supply ramp carried the power-up, and `rshunt=1e12` carries the ss_cold run. Neither is a fix, because the cause is not found yet.
+
+### A long-channel sense device
+
+To push gap_rst_smp_ns past 2 ns we gave the nMOS of `phase_sense_low` L = 1 um, for a lower threshold. At 1/1 um it no longer overpowered the 0.15 um pMOS, so the sense reported the sampling gate off while it was still on, cnv rose before the reset gates were off and smp never fell. Its 1 um² gate also slowed the rst ramp from 4.7 to 6.6 ns at tt. The change was taken out. Note that in a run by hand the failed measures kept their previous values and the bench still printed plausible gaps. Under `signoff` a failed measure that later lines use voids the run.
