@@ -138,14 +138,11 @@ XCload3 out3 0 cap_cmim w=11.5u l=11.5u
 + v(out3)=0.9 v(xhold.xch3.1)=0.9 v(xcload3.1)=0.9
 + v(vpp)=2.3 v(xpump.xcs.1)=2.3
 
-* rshunt carries the ss_cold run past the 'timestep too small' stop on trim0 that the
-* whole-circuit decks meet, whose cause is not found yet. It adds 1 pA per volt on each node.
-.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 .csparam vdd_value={vdd}
 
 .control
 save rst rstb rstd rstdb smp smpb cnv dmx dmx_off xhold.gate0 hi0 hib0 lo0 lob0 hi7 hib7 lo7 lob7 i(vphase) i(vdrivers)
-tran 10n 2.3u uic
+tran 10n 2.3u 0 5n uic
 let vh = vdd_value/2
 let high = 0.8*vdd_value
 let low = 0.2*vdd_value
