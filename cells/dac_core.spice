@@ -7,6 +7,22 @@ XMlo_n vlo lo plate vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd
 XMlo_p vlo lob plate vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dac_bottom_pair
 
+* SPAN TRIM BIT
+* A bit that is on ties its plate to vss, so its cap loads the top plate. A bit that is off ties
+* the plate to the top plate instead, so no plate floats and its junction leakage cannot drift the
+* trim. Both switches are hv devices gated from vpp, because either one may have the whole top-plate
+* voltage across it and lv devices there leaked up to 3.2 nA at ff_hot.
+.subckt dac_trim_bit top plate trim vpp vdd vss
+XMinv_n trimb trim vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; static
+XMinv_p trimb trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdown_ground gate_ground trimb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; outruns the weak pull-up
+XMdown_tie gate_tie trim vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_ground gate_ground gate_tie vpp vpp sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; static, weak is enough
+XMup_tie gate_tie gate_ground vpp vpp sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMground plate gate_ground vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; minimum, 40 fF settles in under 1 ns
+XMtie plate gate_tie top vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; minimum, a static tie
+.ends dac_trim_bit
+
 .subckt dac_core vlo vhi hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 rst rstb rstd rstdb smp smpb trim0 trim1 trim2 trim3 trim4 
 + mid vpp vdd vss
 
@@ -75,31 +91,25 @@ XMrlsb_n vlo rst lsb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XMrlsb_p vlo rstb lsb vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SAMPLING SWITCH
-XMsmp_n top smp mid vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 5 kohm at mid-rail, ss_cold
-XMsmp_p top smpb mid vdd sg13_lv_pmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* The hv nMOS alone carries the whole range from a gate at vpp. An lv device here put its gate
+* tunnelling current (about 2 nA at ff_hot) straight into the floating network.
+XMsmp_pulloff smp_gate smpb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; outruns the weak pull-up
+XMsmp_pullon smp_gateb smp vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMsmp_up smp_gate smp_gateb vpp vpp sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, limits crowbar charge from vpp
+XMsmp_upb smp_gateb smp_gate vpp vpp sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsmp top smp_gate mid vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 12 kohm at 1.0 V at ss_cold with vpp at 2.0 V
 
 * SPAN TRIM
-* 2.5 fF steps, 0.25% of the top-plate capacitance. A bit that is off ties its plate to the
-* top plate, so no plate floats and its junction leakage cannot drift the trim.
-XCtrim0_0 top trimplate0 cap_cmim w=1.24u l=1.24u
-XMtrim0 trimplate0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; static, only its junction reaches the top plate
-XMtrim_off0 trimplate0 trimb0 top vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; minimum, a static tie
-XMtrim_inv0_n trimb0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrim_inv0_p trimb0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCtrim0_0 top trimplate0 cap_cmim w=1.24u l=1.24u   ; 2.5 fF steps, 0.25% of C_T
+Xtrim0 top trimplate0 trim0 vpp vdd vss dac_trim_bit
 XCtrim1_0 top trimplate1 cap_cmim w=1.24u l=1.24u
 XCtrim1_1 top trimplate1 cap_cmim w=1.24u l=1.24u
-XMtrim1 trimplate1 trim1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMtrim_off1 trimplate1 trimb1 top vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; minimum, a static tie
-XMtrim_inv1_n trimb1 trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrim_inv1_p trimb1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xtrim1 top trimplate1 trim1 vpp vdd vss dac_trim_bit
 XCtrim2_0 top trimplate2 cap_cmim w=1.24u l=1.24u
 XCtrim2_1 top trimplate2 cap_cmim w=1.24u l=1.24u
 XCtrim2_2 top trimplate2 cap_cmim w=1.24u l=1.24u
 XCtrim2_3 top trimplate2 cap_cmim w=1.24u l=1.24u
-XMtrim2 trimplate2 trim2 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMtrim_off2 trimplate2 trimb2 top vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; minimum, a static tie
-XMtrim_inv2_n trimb2 trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrim_inv2_p trimb2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xtrim2 top trimplate2 trim2 vpp vdd vss dac_trim_bit
 XCtrim3_0 top trimplate3 cap_cmim w=1.24u l=1.24u
 XCtrim3_1 top trimplate3 cap_cmim w=1.24u l=1.24u
 XCtrim3_2 top trimplate3 cap_cmim w=1.24u l=1.24u
@@ -108,10 +118,7 @@ XCtrim3_4 top trimplate3 cap_cmim w=1.24u l=1.24u
 XCtrim3_5 top trimplate3 cap_cmim w=1.24u l=1.24u
 XCtrim3_6 top trimplate3 cap_cmim w=1.24u l=1.24u
 XCtrim3_7 top trimplate3 cap_cmim w=1.24u l=1.24u
-XMtrim3 trimplate3 trim3 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMtrim_off3 trimplate3 trimb3 top vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; minimum, a static tie
-XMtrim_inv3_n trimb3 trim3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrim_inv3_p trimb3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xtrim3 top trimplate3 trim3 vpp vdd vss dac_trim_bit
 XCtrim4_0 top trimplate4 cap_cmim w=1.24u l=1.24u
 XCtrim4_1 top trimplate4 cap_cmim w=1.24u l=1.24u
 XCtrim4_2 top trimplate4 cap_cmim w=1.24u l=1.24u
@@ -128,15 +135,13 @@ XCtrim4_12 top trimplate4 cap_cmim w=1.24u l=1.24u
 XCtrim4_13 top trimplate4 cap_cmim w=1.24u l=1.24u
 XCtrim4_14 top trimplate4 cap_cmim w=1.24u l=1.24u
 XCtrim4_15 top trimplate4 cap_cmim w=1.24u l=1.24u
-XMtrim4 trimplate4 trim4 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMtrim_off4 trimplate4 trimb4 top vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; minimum, a static tie
-XMtrim_inv4_n trimb4 trim4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrim_inv4_p trimb4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xtrim4 top trimplate4 trim4 vpp vdd vss dac_trim_bit
 
 * WIRE
 Cwire_top top vss 6f   ; includes the bridge bottom plate
 Cwire_lsb lsb vss 2f
 Cwire_mid mid vss 3f
+Cwire_smp_gate smp_gate vss 1f
 Cwire_vlo vlo vss 8f
 Cwire_vhi vhi vss 8f
 .ends dac_core
