@@ -13,7 +13,7 @@ Rref vref_s vref 20
 * PUMPED GATE RAIL
 * .noise needs a static operating point, so the gate rail is held at the level that the
 * clocked gate_pump reaches in the hold_bank bench. This source is bench only.
-Vpp vpp 0 {2*vdd-0.15}
+Vpp vpp 0 {rail}
 
 * REFERENCE AND TAP 7
 Xladder vref 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 ladder
@@ -25,7 +25,7 @@ Xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 u1 u2 u3 u4 u5 u6 u7 u
 * network=0 is reset (reset and sampling switches on, bottom plates on vlo, demux off),
 * network=1 is share (reset off, code 0x80 on the bottom plates, sampling and demux on), and
 * network=2 leaves the top plate and mid floating on the DAC for a capacitance probe.
-.param network=0 rdc=1e12
+.param network=0 rdc=1e9
 Vrst rst 0 {network==0 ? vdd : 0}
 Vrstb rstb 0 {network==0 ? 0 : vdd}
 Vsmp smp 0 {vdd}
@@ -46,17 +46,50 @@ Xcore vlo vhi 0 0 0 0 0 0 0 hi7 vdd vdd vdd vdd vdd vdd vdd hib7
 Xhold mid vdd 0 0 0 vdd 0 dmx dmxb dmx_off vpp out0 out1 out2 out3 vdd 0 hold_bank
 XCload0 out0 0 cap_cmim w=11.5u l=11.5u
 
+* LATCH STATES
+* The operating point of the level-shifter latches is started in the state of each network,
+* because without it ngspice falls back to a transient operating point that ends in NaN at ff_hot.
+.param rail={2*vdd-0.15}
+.nodeset v(xcore.smp_gate)={rail} v(xcore.smp_gateb)=0
+.nodeset v(xcore.xtrim0.gate_ground)={trim_bit0 > 0 ? rail : 0} v(xcore.xtrim0.gate_tie)={trim_bit0 > 0 ? 0 : rail}
+.nodeset v(xcore.xtrim1.gate_ground)={trim_bit1 > 0 ? rail : 0} v(xcore.xtrim1.gate_tie)={trim_bit1 > 0 ? 0 : rail}
+.nodeset v(xcore.xtrim2.gate_ground)={trim_bit2 > 0 ? rail : 0} v(xcore.xtrim2.gate_tie)={trim_bit2 > 0 ? 0 : rail}
+.nodeset v(xcore.xtrim3.gate_ground)={trim_bit3 > 0 ? rail : 0} v(xcore.xtrim3.gate_tie)={trim_bit3 > 0 ? 0 : rail}
+.nodeset v(xcore.xtrim4.gate_ground)={trim_bit4 > 0 ? rail : 0} v(xcore.xtrim4.gate_tie)={trim_bit4 > 0 ? 0 : rail}
+.nodeset v(xhold.gate0)={network==1 ? rail : 0} v(xhold.gateb0)={network==1 ? 0 : rail}
+.nodeset v(xhold.gate1)=0 v(xhold.gateb1)={rail} v(xhold.gate2)=0 v(xhold.gateb2)={rail}
+.nodeset v(xhold.gate3)=0 v(xhold.gateb3)={rail}
+
 * DC PATH
-* Gives the floating nodes an operating point. Its corner lies near 0.03 Hz, so the band
-* from 1 kHz leaves out its noise; the second share run with ten times the resistance shows that.
+* Gives the floating nodes an operating point. Its corner lies near 30 Hz, four decades below the
+* share band. The second share run with a tenth of the resistance bounds what is left of it.
 Vbias bias 0 0.47
 Rdc out0 bias {rdc}
 Rdc_mid mid bias {rdc}
+Rdc_lsb xcore.lsb bias {rdc}
+Rdc_out1 out1 bias {rdc}
+Rdc_out2 out2 bias {rdc}
+Rdc_out3 out3 bias {rdc}
 
 * CAPACITANCE PROBES
-* The hold node with the demux off, and the floating top plate with mid, for the share ratio.
+* The hold node with the demux off, the floating top plate with mid, and one of each MIM cap size
+* for the charge weights. Each is read from Im(Z), which the switch resistances leave alone.
 Iprobe_hold 0 out0 dc 0 ac {network==0 ? 1 : 0}
 Iprobe_top 0 mid dc 0 ac {network==2 ? 1 : 0}
+XCprobe_unit probe_unit 0 cap_cmim w=6.40u l=6.40u
+XCprobe_bridge probe_bridge 0 cap_cmim w=6.61u l=6.61u
+XCprobe_trim probe_trim 0 cap_cmim w=1.24u l=1.24u
+Rprobe_unit probe_unit 0 1e12
+Rprobe_bridge probe_bridge 0 1e12
+Rprobe_trim probe_trim 0 1e12
+Iprobe_unit 0 probe_unit dc 0 ac 1
+Iprobe_bridge 0 probe_bridge dc 0 ac 1
+Iprobe_trim 0 probe_trim dc 0 ac 1
+
+* CHARGE WEIGHTS
+* Set from the probes before the reset run.
+.param c_unit=62.5f c_bridge=66.7f c_trim=2.5f c_top=1.06p
+.include $ROOT/benches/frozen_charge.inc
 
 * NOISE INPUT
 * .noise needs an input source. This one is isolated, so it sets no operating point.
@@ -64,32 +97,64 @@ Vnoise_in noise_in 0 dc 0 ac 1
 Rnoise_in noise_in 0 1k
 
 .control
-noise v(xcore.top, vlo) Vnoise_in dec 10 1k 100G
-let reset_v2 = onoise_total^2
-set reset_v2_value = $&reset_v2
-ac lin 1 1Meg 1Meg
-let c_hold = 1/(2*pi*1e6*mag(v(out0)))
+* CAPACITANCES
+ac dec 1 10k 100k
+let hold = -1/(2*pi*frequency*imag(v(out0)))
+let c_hold = hold[0]
+let c_hold_high = hold[1]
 set c_hold_value = $&c_hold
+set c_hold_high_value = $&c_hold_high
 alterparam network=2
 reset
-ac lin 1 1Meg 1Meg
-let c_top = 1/(2*pi*1e6*mag(v(mid)))
+ac dec 1 10k 100k
+let top = -1/(2*pi*frequency*imag(v(mid)))
+let unit = -1/(2*pi*frequency*imag(v(probe_unit)))
+let bridge = -1/(2*pi*frequency*imag(v(probe_bridge)))
+let trim = -1/(2*pi*frequency*imag(v(probe_trim)))
+let c_top = top[0]
+let c_top_high = top[1]
+let c_unit = unit[0]
+let c_bridge = bridge[0]
+let c_trim = trim[0]
 set c_top_value = $&c_top
+set c_top_high_value = $&c_top_high
+set c_unit_value = $&c_unit
+set c_bridge_value = $&c_bridge
+set c_trim_value = $&c_trim
+
+* RESET NETWORK
+alterparam network=0
+alterparam c_top=$c_top_value
+alterparam c_unit=$c_unit_value
+alterparam c_bridge=$c_bridge_value
+alterparam c_trim=$c_trim_value
+reset
+noise v(frozen) Vnoise_in dec 10 1k 100G
+let reset_v2 = onoise_total^2
+set reset_v2_value = $&reset_v2
+
+* SHARE NETWORK
 alterparam network=1
 reset
-noise v(out0) Vnoise_in dec 10 1k 100G
+noise v(xhold.xch0.1) Vnoise_in dec 10 300k 100G
 let share_v2 = onoise_total^2
 set share_v2_value = $&share_v2
-alterparam rdc=1e13
+alterparam rdc=1e8
 reset
-noise v(out0) Vnoise_in dec 10 1k 100G
+noise v(xhold.xch0.1) Vnoise_in dec 10 300k 100G
 let share_v2_check = onoise_total^2
 set share_v2_check_value = $&share_v2_check
+
 echo "raw reset_v2 $reset_v2_value"
 echo "raw share_v2 $share_v2_value"
 echo "raw share_v2_check $share_v2_check_value"
 echo "raw c_hold $c_hold_value"
+echo "raw c_hold_high $c_hold_high_value"
 echo "raw c_top $c_top_value"
+echo "raw c_top_high $c_top_high_value"
+echo "raw c_unit $c_unit_value"
+echo "raw c_bridge $c_bridge_value"
+echo "raw c_trim $c_trim_value"
 rusage all
 .endc
 .end

@@ -8,6 +8,7 @@ import sys
 BOLTZMANN = 1.380649e-23
 RAW = re.compile(r"^raw\s+(\S+)\s+(\S+)\s*$")
 CPU = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+FLATNESS_PCT = 1.0
 
 
 class MeasureError(Exception):
@@ -124,15 +125,20 @@ def held_noise(reset_variance, share_variance, ratio):
 
 def noise_figures(values):
     reset_variance, share_variance, hold, top = need(values, "reset_v2", "share_v2", "c_hold", "c_top")
-    ratio = hold / (hold + top)
-    variance = held_noise(reset_variance, share_variance, ratio)
-    figures = {"held_uv": math.sqrt(variance) * 1e6, "share_ratio": ratio,
-               "reset_uv": math.sqrt(reset_variance) * 1e6, "share_uv": math.sqrt(share_variance) * 1e6}
-    check = need(values, "share_v2_check")[0]
+    hold_high, top_high, check = need(values, "c_hold_high", "c_top_high", "share_v2_check")
     if share_variance <= 0 or reset_variance <= 0:
         raise MeasureError("a noise variance is zero")
-    figures["dc_path_pct"] = 100.0 * abs(check - share_variance) / share_variance
-    return figures
+    if hold <= 0 or top <= 0:
+        raise MeasureError("a probed capacitance is not positive")
+    flatness = 100.0 * max(abs(hold_high / hold - 1), abs(top_high / top - 1))
+    if flatness > FLATNESS_PCT:
+        raise MeasureError(f"Im(Z) of the probes moves {flatness:.2g}% between the two frequencies")
+    ratio = hold / (hold + top)
+    variance = held_noise(reset_variance, share_variance, ratio)
+    return {"held_uv": math.sqrt(variance) * 1e6, "share_ratio": ratio,
+            "reset_uv": math.sqrt(reset_variance) * 1e6, "share_uv": math.sqrt(share_variance) * 1e6,
+            "c_top_pf": top * 1e12, "c_hold_pf": hold * 1e12, "probe_flatness_pct": flatness,
+            "dc_path_pct": 100.0 * abs(check - share_variance) / share_variance}
 
 
 def power_figures(values):

@@ -163,21 +163,51 @@ def test_held_noise_of_pure_capacitors_is_kt_over_hold():
     assert math.sqrt(variance) * 1e6 == pytest.approx(33.6, abs=0.1)
 
 
-def test_noise_figures_known_answer():
+def noise_log(**changes):
     thermal = measure.BOLTZMANN * 343.15
     hold, top = 4.2e-12, 1.0e-12
     share = thermal * top / (hold * (hold + top))
-    text = raw(reset_v2=thermal / top, share_v2=share, share_v2_check=share * 1.01, c_hold=hold, c_top=top)
-    figures = measure.figures_for("noise", text)
-    assert figures["held_uv"] == pytest.approx(math.sqrt(thermal / hold) * 1e6, rel=1e-6)
+    values = dict(reset_v2=thermal / top, share_v2=share, share_v2_check=share * 1.01, c_hold=hold,
+                  c_hold_high=hold * 0.999, c_top=top, c_top_high=top * 0.998)
+    values.update(changes)
+    return raw(**values)
+
+
+def test_noise_figures_known_answer():
+    thermal = measure.BOLTZMANN * 343.15
+    figures = measure.figures_for("noise", noise_log())
+    assert figures["held_uv"] == pytest.approx(math.sqrt(thermal / 4.2e-12) * 1e6, rel=1e-6)
+    assert figures["share_ratio"] == pytest.approx(4.2 / 5.2)
+    assert figures["reset_uv"] == pytest.approx(math.sqrt(thermal / 1e-12) * 1e6, rel=1e-6)
     assert figures["dc_path_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["probe_flatness_pct"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_noise_ratio_uses_hold_over_total():
+    thermal = measure.BOLTZMANN * 343.15
+    swapped = measure.figures_for("noise", noise_log(c_hold=1.0e-12, c_hold_high=1.0e-12,
+                                                     c_top=4.2e-12, c_top_high=4.2e-12))
+    assert swapped["share_ratio"] == pytest.approx(1.0 / 5.2)
+    assert swapped["held_uv"] != pytest.approx(math.sqrt(thermal / 4.2e-12) * 1e6, rel=0.05)
 
 
 def test_noise_rejects_bad_ratio_and_zero():
     with pytest.raises(measure.MeasureError):
         measure.held_noise(1e-9, 1e-9, 1.0)
     with pytest.raises(measure.MeasureError):
-        measure.figures_for("noise", raw(reset_v2=0, share_v2=0, share_v2_check=0, c_hold=4e-12, c_top=1e-12))
+        measure.figures_for("noise", noise_log(reset_v2=0, share_v2=0, share_v2_check=0))
+
+
+def test_noise_rejects_probe_that_is_not_flat():
+    with pytest.raises(measure.MeasureError):
+        measure.figures_for("noise", noise_log(c_top_high=0.95e-12))
+
+
+@pytest.mark.parametrize("name", ["c_top_high", "share_v2_check", "reset_v2"])
+def test_noise_missing_value_fails(name):
+    text = "\n".join(line for line in noise_log().splitlines() if not line.startswith(f"raw {name} "))
+    with pytest.raises(measure.MeasureError):
+        measure.figures_for("noise", text + "\n")
 
 
 # POWER
