@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+"""Floating-network leakage by device group, and the share of C_T that is MIM."""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+import measure  # noqa: E402
+import static_bench  # noqa: E402
+import wholecircuit  # noqa: E402
+
+# Nodes of the floating network inside each block. A trim plate belongs to it only while its bit is off.
+NETWORK = {"dac_core": {"top", "lsb", "mid"}, "dac_trim_bit": {"top", "plate"}, "hold_bank": {"mid"}}
+GROUPS = [("xmrst", "reset"), ("xmrlsb", "reset_lsb"), ("xmsmp", "sampling")]
+TERMINALS = ("d", "g", "s", "b")
+BOOST = 0.06
+REFERENCE = 1.0
+SETTLED_SHARE = 0.9375   # top plate and lsb at fine code 255, as a fraction of the segment
+LEVELS = {"low": 0, "mid": 8, "high": 15}
+FREQUENCIES = (1e4, 1e5)
+UNIT_SIDE, BRIDGE_SIDE, TRIM_SIDE = 6.40, 6.61, 1.24
+
+
+class BenchError(Exception):
+    pass
+
+
+# NETLIST COPY WITH AMMETERS
+
+def group_of(block, device):
+    if block == "dac_trim_bit":
+        return "trim"
+    if block == "hold_bank":
+        return "demux"
+    for prefix, group in GROUPS:
+        if device.startswith(prefix):
+            return group
+    return "other"
+
+
+def instrument(netlist):
+    """Puts a 0 V source in every MOSFET terminal on the floating network; returns text and ammeters."""
+    lines, ammeters, block = [], [], None
+    for line in netlist.splitlines():
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if lowered[:1] == [".subckt"]:
+            block = lowered[1]
+        elif lowered[:1] == [".ends"]:
+            block = None
+        network = NETWORK.get(block, set())
+        if network and len(words) > 5 and lowered[0].startswith("xm") and lowered[5].startswith("sg13_"):
+            device = lowered[0]
+            for index, terminal in enumerate(TERMINALS, start=1):
+                node = lowered[index]
+                if node not in network:
+                    continue
+                inner = f"{device}_{terminal}_am"
+                source = f"vam_{device}_{terminal}"
+                lines.append(f"{source} {node} {inner} 0")
+                words[index] = inner
+                ammeters.append({"block": block, "device": device, "source": source, "node": node,
+                                 "group": group_of(block, device)})
+            line = " ".join(words)
+        lines.append(line)
+    blocks = {ammeter["block"] for ammeter in ammeters}
+    missing = [name for name in ("dac_core", "hold_bank") if name not in blocks]
+    if missing:
+        raise BenchError("no device on the floating network in " + ", ".join(missing))
+    return "\n".join(lines) + "\n", ammeters
+
+
+def vector_names(ammeters, trim):
+    """Branch-current vectors and their groups, leaving out plate terminals of bits that are on."""
+    names = []
+    for ammeter in ammeters:
+        if ammeter["block"] == "dac_core":
+            names.append((f"v.xcore.{ammeter['source']}#branch", ammeter["group"]))
+        elif ammeter["block"] == "hold_bank":
+            names.append((f"v.xhold.{ammeter['source']}#branch", ammeter["group"]))
+        else:
+            for bit in range(5):
+                if ammeter["node"] == "plate" and (trim >> bit) & 1:
+                    continue
+                names.append((f"v.xcore.xtrim{bit}.{ammeter['source']}#branch", ammeter["group"]))
+    return names
+
+
+# LEVELS AND CAPACITANCE
+
+def level_voltages(segment, reference=REFERENCE, boost=BOOST):
+    """vlo, vhi and the settled network voltage at fine code 255 of a segment."""
+    step = reference / (16 + boost)
+    low = segment * step
+    high = low + (1 + boost) * step
+    return low, high, low + SETTLED_SHARE * (high - low)
+
+
+def mim_capacitance(unit, bridge, trim_unit, trim):
+    """MIM capacitance seen at the top plate with every bottom plate held, the LSB array behind the bridge."""
+    units_on = sum(1 << bit for bit in range(5) if (trim >> bit) & 1)
+    return 15 * unit + units_on * trim_unit + bridge * 16 * unit / (bridge + 16 * unit)
+
+
+def nominal_mim(side):
+    return 1.5e-15 * side * side + 40e-18 * 4 * side
+
+
+def capacitance_figures(top, top_high, unit, bridge, trim_unit, trim):
+    for name, value in (("c_top", top), ("c_unit", unit), ("c_bridge", bridge), ("c_trim", trim_unit)):
+        if not value > 0:
+            raise BenchError(f"{name} is not positive: {value}")
+    if abs(top_high / top - 1) > measure.FLATNESS_PCT / 100:
+        raise BenchError(f"Im(Z) of the top plate moves from {top:.4g} to {top_high:.4g}")
+    mim = mim_capacitance(unit, bridge, trim_unit, trim)
+    other = top - mim
+    move = unit / nominal_mim(UNIT_SIDE) - 1
+    return {"c_top_ff": top * 1e15, "c_mim_ff": mim * 1e15, "non_mim_ff": other * 1e15,
+            "mim_ratio": mim / top, "mim_move_pct": 100 * move, "gain_drift_pct": 100 * move * other / top}
+
+
+# DECK
+
+def deck(header, netlist_path, trim, vector_list):
+    lines = ["* floating-network leakage by device group", f".include {header}", f".include {netlist_path}",
+             ".param level=0 vlo_level=0 vhi_level=0 other_level=1 demux=1",
+             "Vsup vdd 0 {vdd}", "Vpp vpp 0 {2*vdd-0.15}",
+             "Vvlo vlo 0 {vlo_level}", "Vvhi vhi 0 {vhi_level}",
+             "Vrst rst 0 0", "Vrstb rstb 0 {vdd}", "Vsmp smp 0 {vdd}", "Vsmpb smpb 0 0",
+             "Vdmx dmx 0 {demux*vdd}", "Vdmxb dmxb 0 {(1-demux)*vdd}"]
+    for bit in range(5):
+        lines.append(f"Vtrim{bit} trim{bit} 0 {{vdd*{(trim >> bit) & 1}}}")
+    lines += ["* Share state at fine code 255: every bottom plate on vhi, dummies on, channel 0 selected.",
+              "* The capacitance probe (demux=0) opens the demux.",
+              "Xcore vlo vhi " + " ".join(["vdd"] * 8) + " " + " ".join(["0"] * 8),
+              "+ " + " ".join(["0"] * 8) + " " + " ".join(["vdd"] * 8),
+              "+ rst rstb rst rstb smp smpb trim0 trim1 trim2 trim3 trim4 mid vpp vdd 0 dac_core",
+              "Xhold mid vdd 0 0 0 vdd 0 dmx dmxb dmx_off vpp out0 out1 out2 out3 vdd 0 hold_bank",
+              "* Sources hold the network at its settled level through 100 MH, so every device current",
+              "* is leakage and the network still floats at the probe frequencies. A resistor would let",
+              "* the leakage move a floating top plate by tenths of a volt at ff_hot.",
+              "Vforce_mid force_mid 0 {level}", "Lforce_mid force_mid mid 1e8",
+              "Vforce_lsb force_lsb 0 {level}", "Lforce_lsb force_lsb xcore.lsb 1e8",
+              "Vhold0 hold0 0 {level}", "Rhold0 hold0 out0 1"]
+    for channel in range(1, 4):
+        lines += [f"Vhold{channel} hold{channel} 0 {{other_level}}", f"Rhold{channel} hold{channel} out{channel} 1"]
+    lines += ["Iprobe_top 0 mid dc 0 ac 1"]
+    lines += ["* Latch states, so the operating point does not fall back to a transient one.",
+              ".nodeset v(xcore.smp_gate)={2*vdd-0.15} v(xcore.smp_gateb)=0",
+              ".nodeset v(xhold.gate0)={demux*(2*vdd-0.15)} v(xhold.gateb0)={(1-demux)*(2*vdd-0.15)}"]
+    for bit in range(5):
+        on = (trim >> bit) & 1
+        lines.append(f".nodeset v(xcore.xtrim{bit}.gate_ground)={{{on}*(2*vdd-0.15)}} "
+                     f"v(xcore.xtrim{bit}.gate_tie)={{{1 - on}*(2*vdd-0.15)}}")
+    for channel in range(1, 4):
+        lines.append(f".nodeset v(xhold.gate{channel})=0 v(xhold.gateb{channel})={{2*vdd-0.15}}")
+    for name, side in (("unit", UNIT_SIDE), ("bridge", BRIDGE_SIDE), ("trim", TRIM_SIDE)):
+        lines += [f"XCprobe_{name} probe_{name} 0 cap_cmim w={side:.2f}u l={side:.2f}u",
+                  f"Rprobe_{name} probe_{name} 0 1e12", f"Iprobe_{name} 0 probe_{name} dc 0 ac 1"]
+    lines += [".control", "option num_threads=1"]
+    for name, segment in LEVELS.items():
+        low, high, level = level_voltages(segment)
+        other = 0.0 if level > 0.5 else REFERENCE
+        lines += [f"alterparam level={level:.6f}", f"alterparam vlo_level={low:.6f}",
+                  f"alterparam vhi_level={high:.6f}", f"alterparam other_level={other:.6f}",
+                  "alterparam demux=1", "reset", "op", f"echo \"level {name}\""]
+        lines += [f"print {vector}" for vector, _ in vector_list]
+        lines += ["alterparam demux=0", "reset", f"ac dec 1 {FREQUENCIES[0]:g} {FREQUENCIES[1]:g}",
+                  "let top = -1/(2*pi*frequency*imag(v(mid)))",
+                  "let unit = -1/(2*pi*frequency*imag(v(probe_unit)))",
+                  "let bridge = -1/(2*pi*frequency*imag(v(probe_bridge)))",
+                  "let trim = -1/(2*pi*frequency*imag(v(probe_trim)))",
+                  "let c_top = top[0]", "let c_top_high = top[1]", "let c_unit = unit[0]",
+                  "let c_bridge = bridge[0]", "let c_trim = trim[0]",
+                  "print c_top c_top_high c_unit c_bridge c_trim"]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RESULTS
+
+NUMBER = re.compile(r"^(\S+)\s+=\s+(\S+)")
+
+
+def parse(text, vector_list):
+    """Currents by group and capacitances by level, in the order the deck prints them."""
+    wanted = {vector.lower(): group for vector, group in vector_list}
+    levels, current = {}, None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("level "):
+            current = stripped.split()[1]
+            levels[current] = {"groups": {}, "caps": {}, "seen": set()}
+            continue
+        match = NUMBER.match(stripped)
+        if not match or current is None:
+            continue
+        name, value = match.group(1).lower(), match.group(2).split(",")[0]
+        try:
+            number = float(value)
+        except ValueError as error:
+            raise BenchError(f"{name} = {value!r} is not a number") from error
+        if name in wanted:
+            groups = levels[current]["groups"]
+            groups[wanted[name]] = groups.get(wanted[name], 0.0) + number
+            levels[current]["seen"].add(name)
+        elif name.startswith("c_"):
+            levels[current]["caps"][name] = number
+    for name in LEVELS:
+        if name not in levels:
+            raise BenchError(f"level {name} is missing from the log")
+        lost = set(wanted) - levels[name]["seen"]
+        if lost:
+            raise BenchError(f"{len(lost)} currents missing at level {name}, e.g. {sorted(lost)[0]}")
+        need = ("c_top", "c_top_high", "c_unit", "c_bridge", "c_trim")
+        if any(key not in levels[name]["caps"] for key in need):
+            raise BenchError(f"a capacitance is missing at level {name}")
+    return levels
+
+
+def figures(levels, trim):
+    result, totals, ratios = {}, [], []
+    for name in LEVELS:
+        groups = levels[name]["groups"]
+        for group in sorted(groups):
+            result[f"{group}_{name}_pa"] = groups[group] * 1e12
+        total = sum(groups.values()) * 1e12
+        result[f"total_{name}_pa"] = total
+        totals.append(total)
+        caps = levels[name]["caps"]
+        for key, value in capacitance_figures(caps["c_top"], caps["c_top_high"], caps["c_unit"],
+                                              caps["c_bridge"], caps["c_trim"], trim).items():
+            result[f"{key}_{name}"] = value
+        ratios.append(result[f"non_mim_ff_{name}"])
+    result["leak_pa"] = abs(measure.worst(totals))
+    result["non_mim_ff"] = max(ratios)
+    return result
+
+
+def main():
+    header, netlist, folder = wholecircuit.signoff_paths("leakage_bench")
+    try:
+        trim = static_bench.committed_trim()
+        with open(netlist) as handle:
+            text, ammeters = instrument(handle.read())
+        os.makedirs(folder, exist_ok=True)
+        copy = os.path.join(folder, "network_ammeters.spice")
+        with open(copy, "w") as handle:
+            handle.write(text)
+        vectors = vector_names(ammeters, trim)
+        logs = wholecircuit.run_decks({"leakage": deck(header, copy, trim, vectors)}, folder, at_once=1)
+        levels = parse(logs["leakage"], vectors)
+        result = figures(levels, trim)
+        result["cpu_s"] = measure.cpu_seconds(logs["leakage"])
+    except (BenchError, wholecircuit.DeckError, measure.MeasureError, OSError) as error:
+        sys.exit(f"leakage_bench: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
