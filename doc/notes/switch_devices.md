@@ -70,5 +70,6 @@ Every signal-path switch must conduct from 0.40 to 0.65 V at ss_cold (1.08 V, 0 
 
 - Demux: an sg13_hv nMOS whose gate is driven between 0 and a pumped rail `vpp` of about 2 vdd (`gate_pump`, with sg13_hv devices in the vpp domain). A 1/0.45 um device with 2.16 V on its gate measured 2.0 kohm at 0 V and 9.2 kohm at 1.0 V at ss_cold (25 kohm with 2.0 V on the gate), and about 2 pA/um off at ff_hot.
 - Top-plate reset: an lv TG of short devices (nMOS 1/0.13 um, pMOS 2/0.13 um) with half-size dummies on the top plate. It sees at most one segment (about 62 mV) across it when off, so its leakage is far below the 1 V figure of the table, and a short channel keeps its charge per conductance low. It is not boosted in this first cut. Its leakage at ff_hot in segment 0 is checked by the function row at ff_hot.
-- Sampling switch, bottom-plate gates and the mid taps of the tap mux: lv TGs with an L = 0.3 um nMOS and an L = 0.2 um pMOS, which stay under about 20 kohm um over 0.40 to 0.65 V at ss_cold.
+- Bottom-plate gates and the mid taps of the tap mux: lv TGs with an L = 0.3 um nMOS and an L = 0.2 um pMOS, which stay under about 20 kohm um over 0.40 to 0.65 V at ss_cold.
+- Sampling switch and span-trim switches: sg13_hv nMOS gated from `vpp` through level shifters inside dac_core, because they sit on the floating network (see `floating_network.md`). With its gate at 2.0 V an hv nMOS measured 24 kohm um at 1.0 V and 58 kohm um at 1.06 V at ss_cold, and 12 and 18.5 kohm um with 2.1 V on the gate.
 - Tap mux: the taps under 0.38 V use a short nMOS only and those over 0.68 V a short pMOS only, which keeps the off leakage on each bus down where the level allows.
