@@ -24,6 +24,8 @@ With its gate at 2.0 V an hv nMOS measures 24 kohm um at 1.0 V at ss_cold, and 1
 
 At 1.9 V the demux sets τ. W = 1 um would meet the 100 ns line and save 2.7 fF. We kept 2 um so that the switch stays at a few kohm at the top code when `vpp` is nominal.
 
+A hand-run deck of the whole circuit at ss_cold, with static selects at code 0xFFF, the trim code 5, the real phase_gen and gate_pump, ran 12 us without a stop. At the end `vpp` sat between 2.047 and 2.067 V and the sampling gate reached 2.08 V. The same deck on the first cut gave 2.089 to 2.103 V, so the added level shifters take about 40 mV off `vpp`.
+
 ## Span trim
 
 Each trim bit is a `dac_trim_bit` slice, instantiated once per bit next to its 1 to 16 trim cap_cmim units. A bit that is on closes XMground, which ties its plate to vss. A bit that is off closes XMtie, which ties its plate to the top plate, so no plate floats. Both are minimum hv nMOS (0.3/0.45 um), so the one that is off leaks little with the whole top-plate voltage across it. A static level shifter per bit (an lv inverter, hv pull-downs and weak hv pull-ups from `vpp`) drives both gates. XMground settles a 40 fF plate in under 1 ns.
@@ -95,4 +97,5 @@ The first cut carried about 65 fF and drifted +0.57% and −0.77%. To split the 
 
 - The total at ff_hot and the low level is 243 pA against 50 pA. It comes from the lv top-plate and lsb reset switches, with 62 mV across them at 70 C.
 - The non-MIM capacitance is 35 to 39 fF against 12 fF, and the gain drift with the trim held is 208 to 335 uV at fine code 255 against 75 uV. The wire estimates alone are 14 fF.
-- The function, static and settle rows have not been run with these switches, and gate_pump has not been checked with the added load of six level shifters on `vpp`.
+- `vpp` at ss_cold falls about 40 mV with the new level shifters, to 2.05 to 2.07 V after 12 us, below the 2.1 V that the share τ at the top code assumes. The start-up row has not been run with this load.
+- The function, static, settle, droop and power rows have not been run with these switches.
