@@ -70,11 +70,11 @@ corner (`benches/trim_code.inc`).
 |---|---|---|
 | ladder | `cells/ladder.spice` | 32 rppd resistors, 12.45 kohm a segment, boost taps 6% of a segment above each main tap |
 | tap_mux | `cells/tap_mux.spice` | two 16:1 muxes with select latches open only in reset |
-| dac_core | `cells/dac_core.spice` | split cap_cmim DAC, bottom-plate gates, top-plate reset, sampling switch, 5-bit MIM trim |
-| dac_drivers | `cells/dac_drivers.spice` | code latches and break-before-make bottom-plate drive |
+| dac_core | `cells/dac_core.spice` | split cap_cmim DAC, bottom-plate gates, top-plate reset, hv sampling switch and 5-bit MIM trim gated from vpp |
+| dac_drivers | `cells/dac_drivers.spice` | one slice a bit: code latch and break-before-make bottom-plate drive from sensed gates |
 | hold_bank | `cells/hold_bank.spice` | four sg13_hv demux switches with level shifters, channel latches, 4 pF hold capacitors |
 | gate_pump | `cells/gate_pump.spice` | charge pump for the demux gate rail vpp |
-| phase_gen | `cells/phase_gen.spice` | clock buffer, rppd one-shot for reset, non-overlapping phases |
+| phase_gen | `cells/phase_gen.spice` | clock buffer and phases, each gap taken from the sensed gate of the switch before it |
 | sequencer | `rtl/sequencer.sv` | code registers, bursts, round robin, one-hot selects |
 
 The top level `cells/toboggan_bias.spice` only connects the analog blocks. The sequencer runs beside
@@ -91,7 +91,10 @@ make test         # unit tests of the sequencer and of the measurement code
 
 `make bench BENCH=settle CORNER=tt` runs any one bench at one corner, and `make signoff` runs the
 whole sign-off. `make switch-table` prints the switch device table behind the switch choices
-(`doc/notes/switch_devices.md`), and `make trim` runs the span trim search.
+(`doc/notes/switch_devices.md`). Two design-time benches live in `benches/design.toml` and do not
+run in CI: `make trim` runs the span trim search at tt, and `make solver-check` compares the solver
+setting of every transient bench with a converged reference at every corner
+(`doc/notes/solver.md`).
 
 ## Sign-off
 
