@@ -24,9 +24,9 @@ vdmx dmx_src 0 pulse(0 {vdd} 252n 1n 1n 247n 500n)
 rdmx dmx_src dmx 1k
 vdmxb dmxb_src 0 pulse({vdd} 0 252n 1n 1n 247n 500n)
 rdmxb dmxb_src dmxb 1k
-vrst rst_src 0 pulse(0 {vdd} 10n 1n 1n 109n 500n)
+vrst rst_src 0 pulse(0 {vdd} 150n 1n 1n 89n 500n)
 rrst rst_src rst 1k
-vrstb rstb_src 0 pulse({vdd} 0 10n 1n 1n 109n 500n)
+vrstb rstb_src 0 pulse({vdd} 0 150n 1n 1n 89n 500n)
 rrstb rstb_src rstb 1k
 
 * CHANNEL SELECT
@@ -79,7 +79,7 @@ Cprobe_wire capr 0 10f
 * nodes have no DC path. At 1e14 ohm it moves a droop reading by under 0.1 uV.
 option num_threads=1 reltol=1e-4 vntol=1e-7 rshunt=1e14
 save v(vpp) v(vddh) v(dmx) v(mid) v(mid_src) v(out0) v(out1) v(out2) v(out3)
-+ v(xhold.gate0) i(vddpump) i(vddhold) i(vcap)
++ v(xhold.xch0.gate) i(vddpump) i(vddhold) i(vcap)
 
 * HOLD CAPACITANCE
 ac lin 1 1meg 1meg
@@ -116,21 +116,21 @@ let t_gate_high = -1
 let t_dmx_fall = -1
 let t_gate_low = -1
 meas tran t_dmx_rise when v(dmx)=$&half rise=1 td=59.7u
-meas tran t_gate_high when v(xhold.gate0)=$&high_level rise=1 td=59.7u
+meas tran t_gate_high when v(xhold.xch0.gate)=$&high_level rise=1 td=59.7u
 meas tran t_dmx_fall when v(dmx)=$&half fall=1 td=59.9u
-meas tran t_gate_low when v(xhold.gate0)=0.2 fall=1 td=59.9u
+meas tran t_gate_low when v(xhold.xch0.gate)=0.2 fall=1 td=59.9u
 let gate_rise_ns = (t_gate_high - t_dmx_rise) * 1e9
 let gate_fall_ns = (t_gate_low - t_dmx_fall) * 1e9
 
-* INJECTION WITH DUMMY
+* INJECTION
 * Readings are taken against the mid source, because meas keeps only seven digits.
 let hold_error = v(out0) - v(mid_src)
 meas tran before_0v1 find hold_error at=27.499u
-meas tran after_0v1 find hold_error at=27.54u
+meas tran after_0v1 find hold_error at=27.64u
 meas tran before_0v5 find hold_error at=30.499u
-meas tran after_0v5 find hold_error at=30.54u
+meas tran after_0v5 find hold_error at=30.64u
 meas tran before_0v9 find hold_error at=33.499u
-meas tran after_0v9 find hold_error at=33.54u
+meas tran after_0v9 find hold_error at=33.64u
 let injection_0v1_fc = c_hold * (after_0v1 - before_0v1) * 1e15
 let injection_0v5_fc = c_hold * (after_0v5 - before_0v5) * 1e15
 let injection_0v9_fc = c_hold * (after_0v9 - before_0v9) * 1e15
@@ -188,25 +188,6 @@ print droop_high_8us_uv droop_high_32us_uv droop_low_8us_uv droop_low_32us_uv
 print leak_high_pa leak_low_pa
 print droop_8us_uv droop_32us_uv leak_pa
 
-* INJECTION WITHOUT DUMMY
-alter n.xhold.xmdm0.nsg13_hv_nmos mult=0
-alter n.xhold.xmdm1.nsg13_hv_nmos mult=0
-alter n.xhold.xmdm2.nsg13_hv_nmos mult=0
-alter n.xhold.xmdm3.nsg13_hv_nmos mult=0
-tran 2n 33.6u 0 10n
-let c_hold = $hold_farad
-let hold_error = v(out0) - v(mid_src)
-meas tran before_0v1 find hold_error at=27.499u
-meas tran after_0v1 find hold_error at=27.54u
-meas tran before_0v5 find hold_error at=30.499u
-meas tran after_0v5 find hold_error at=30.54u
-meas tran before_0v9 find hold_error at=33.499u
-meas tran after_0v9 find hold_error at=33.54u
-let bare_0v1_fc = c_hold * (after_0v1 - before_0v1) * 1e15
-let bare_0v5_fc = c_hold * (after_0v5 - before_0v5) * 1e15
-let bare_0v9_fc = c_hold * (after_0v9 - before_0v9) * 1e15
-echo
-print bare_0v1_fc bare_0v5_fc bare_0v9_fc
 shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().split(); print('cpu_seconds', chr(61), round((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK'), 1))"
 .endc
 

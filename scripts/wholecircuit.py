@@ -63,6 +63,11 @@ SLOT_CYCLES = 4
 LATCH_DELAY_NS = 50
 
 
+def hold_nodes(channel):
+    """A hold node with the inner nodes of its hold and load capacitors, for an .ic."""
+    return (f"out{channel}", f"xdut.xhold.xch{channel}.xcap.1", f"xcload{channel}.1")
+
+
 def slot_pwl(levels):
     """One round-robin period as a repeating PWL; levels[c] is the level in slot c (cycles 4c to 4c+3).
 
@@ -78,8 +83,8 @@ def slot_pwl(levels):
     return "PWL(" + " ".join(points) + ") r=0"
 
 
-def round_robin_deck(title, codes, trim, header, netlist, stop_ns, window_ns, start_volts):
-    """Whole circuit with its selects driven in the sequencer's round robin, four cycles a channel."""
+def circuit_lines(title, codes, trim, header, netlist, supply_ramp=True):
+    """Sources, the whole circuit, output loads and the reference ladder, selects in the round robin."""
     if not codes or len(codes) > 4 or any(not 0 <= code <= 4095 for code in codes):
         raise DeckError(f"need one to four codes from 0 to 4095, got {codes}")
     if not 0 <= trim <= 31:
@@ -87,8 +92,8 @@ def round_robin_deck(title, codes, trim, header, netlist, stop_ns, window_ns, st
     slots = list(codes) + [None] * (4 - len(codes)) if len(codes) > 1 else list(codes)
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              f".include {ROOT}/cells/toboggan_bias.spice",
-             "Vsup vdd 0 PWL(0 0 100n {vdd})",
-             "Vref vref 0 PWL(0 0 100n {vref})",
+             "Vsup vdd 0 PWL(0 0 100n {vdd})" if supply_ramp else "Vsup vdd 0 {vdd}",
+             "Vref vref 0 PWL(0 0 100n {vref})" if supply_ramp else "Vref vref 0 {vref}",
              "Vclk clk_s 0 PULSE(0 {vdd} 0 2n 2n 248n 500n)", "Rclk clk_s clk 1k", "Cclk clk 0 20f"]
     nets = {}
     for bit in range(8):
@@ -116,12 +121,18 @@ def round_robin_deck(title, codes, trim, header, netlist, stop_ns, window_ns, st
         lines.append(f"XCload{channel} out{channel} 0 cap_cmim w=11.5u l=11.5u")
     lines.append("Xreference vref 0 " + " ".join(f"r{k}" for k in range(1, 16)) + " "
                  + " ".join(f"ru{k}" for k in range(1, 16)) + " ladder")
+    return lines
+
+
+def round_robin_deck(title, codes, trim, header, netlist, stop_ns, window_ns, start_volts):
+    """Whole circuit with its selects driven in the sequencer's round robin, four cycles a channel."""
+    lines = circuit_lines(title, codes, trim, header, netlist)
     lines.append("* The hold nodes start near their codes, so the run spends its cycles on the fixed")
     lines.append("* point rather than on the first charge. The inner node of each cap_cmim, behind")
     lines.append("* its series resistor, must start there too, or it pulls the node back to 0 V.")
     starts = []
     for channel, volts in enumerate(start_volts):
-        for node in (f"out{channel}", f"xdut.xhold.xch{channel}.1", f"xcload{channel}.1"):
+        for node in hold_nodes(channel):
             starts.append(f"v({node})={volts:.6f}")
     lines.append(".ic " + " ".join(starts))
     window = f"from={stop_ns - window_ns}n to={stop_ns}n"
