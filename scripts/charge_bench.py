@@ -94,44 +94,42 @@ def insert_probes(text):
 
 
 # WINDOWS
-# One accounting cycle runs from the opening of reset to its next opening. The side nodes
-# count with weight 1 from the reset opening to the demux opening, except in convert, where
-# the top plate moves and a probe reads junction charge that belongs to C_T. The hold node
-# counts with weight 1 until the demux opens, then with HOLD_WEIGHT until reset closes,
-# then with weight 1 again.
+# One accounting cycle runs from the start of the reset opening to the next one. The side
+# nodes count with weight 1 until the demux opens and 0 after it. The hold node counts with
+# weight 1 until the demux opens, then with HOLD_WEIGHT until reset closes, then with weight 1.
+EVENTS = ("t_rs", "t_on", "t_df", "t_off", "t_rr", "t_rs2")
+
 
 def window_bounds():
     """Names of the bounds of each window, from the event times the deck measures."""
-    return {"reset_open": ("t_rf", "t_cnv"), "before": ("t_sr", "t_on"), "share_on": ("t_on", "t_df"),
-            "open": ("t_df", "t_off"), "tail": ("t_off", "t_rr"), "after": ("t_rr", "t_rf2"),
-            "share_off": ("t_cnv", "t_sr")}
+    return {"early": ("t_rs", "t_on"), "share_on": ("t_on", "t_df"), "open": ("t_df", "t_off"),
+            "tail": ("t_off", "t_rr"), "after": ("t_rr", "t_rs2")}
 
 
 def window_weight(kind, window):
-    side = {"reset_open": 1.0, "before": 1.0, "share_on": 1.0}
+    side = {"early": 1.0, "share_on": 1.0}
     if kind == "lsb":
         return LSB_WEIGHT * side.get(window, 0.0)
-    hold = {"reset_open": 1.0, "share_off": 1.0, "before": 1.0, "share_on": 1.0,
-            "open": HOLD_WEIGHT, "tail": HOLD_WEIGHT, "after": 1.0}
+    hold = {"early": 1.0, "share_on": 1.0, "open": HOLD_WEIGHT, "tail": HOLD_WEIGHT, "after": 1.0}
     return (side if kind == "side" else hold).get(window, 0.0)
 
 
-def control_lines(probes, stop_ns, base):
+def control_lines(probes, stop_ns, base, vdd):
     start = (CYCLES - 2) * wholecircuit.CYCLE_NS
     lines = [".control", "save " + " ".join(p.vector for p in probes) + " v(out0) v(xdut.rst) v(xdut.smp)"
              + f" v(xdut.cnv) v(xdut.dmx) v({GATE_NODE}) v(xdut.vpp) " + " ".join(f"r{k}" for k in range(1, 16))
              + " xreference.t16",
              f"tran 1n {stop_ns}n 0 {MAX_STEP_NS}n uic",
              f"let gate_over = v({GATE_NODE}) - v(out0)",
-             f"meas tran t_rf when v(xdut.rst)=0.5 fall=1 td={start}n",
-             "meas tran t_cnv when v(xdut.cnv)=0.5 rise=1 td=$&t_rf",
-             "meas tran t_sr when v(xdut.smp)=0.5 rise=1 td=$&t_cnv",
-             f"meas tran t_on when gate_over={SPLIT_V} rise=1 td=$&t_sr",
-             "meas tran t_df when v(xdut.dmx)=0.5 fall=1 td=$&t_on",
+             f"let high = {0.9 * vdd:.4f}",
+             f"let half = {0.5 * vdd:.4f}",
+             f"meas tran t_rs when v(xdut.rst)=$&high fall=1 td={start}n",
+             f"meas tran t_on when gate_over={SPLIT_V} rise=1 td=$&t_rs",
+             "meas tran t_df when v(xdut.dmx)=$&half fall=1 td=$&t_on",
              f"meas tran t_off when gate_over={SPLIT_V} fall=1 td=$&t_df",
-             "meas tran t_rr when v(xdut.rst)=0.5 rise=1 td=$&t_off",
-             "meas tran t_rf2 when v(xdut.rst)=0.5 fall=1 td=$&t_rr"]
-    for name in ("t_rf", "t_cnv", "t_sr", "t_on", "t_df", "t_off", "t_rr", "t_rf2"):
+             "meas tran t_rr when v(xdut.rst)=$&half rise=1 td=$&t_off",
+             "meas tran t_rs2 when v(xdut.rst)=$&high fall=1 td=$&t_rr"]
+    for name in EVENTS:
         lines.append(f'echo "raw {name} $&{name}"')
     bounds = window_bounds()
     # Each window starts and ends 1 ns before its events, so an edge falls wholly inside one.
@@ -144,7 +142,7 @@ def control_lines(probes, stop_ns, base):
             lines.append(f"meas tran q_{window}_{probe.name} integ {probe.vector} from=$&from to=$&to")
             lines.append(f'echo "raw q_{window}_{probe.name} $&q_{window}_{probe.name}"')
     for cycle in range(3):
-        lines.append(f"meas tran t_hold{cycle} when v(xdut.rst)=0.5 rise=1 td={start + (cycle - 1) * 500 - 250}n")
+        lines.append(f"meas tran t_hold{cycle} when v(xdut.rst)=$&half rise=1 td={start + (cycle - 1) * 500 - 250}n")
         lines.append(f"let at = t_hold{cycle} - 1e-9")
         lines.append(f"let held_offset = v(out0) - {base:.6f}")
         lines.append(f"meas tran held{cycle} find held_offset at=$&at")
@@ -185,7 +183,7 @@ def deck(level, code, trim, header, netlist, probes, vdd):
     lines.append("Shold_start hold_start out0 release 0 hold_switch")
     lines.append(".model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e16")
     stop_ns = CYCLES * wholecircuit.CYCLE_NS - 150
-    return "\n".join(lines + control_lines(probes, stop_ns, start))
+    return "\n".join(lines + control_lines(probes, stop_ns, start, vdd))
 
 
 # FIGURES
@@ -221,7 +219,7 @@ def group_charges(values, probes):
 
 def level_figures(text, probes, code):
     values = measure.read_raw(text)
-    times = measure.need(values, "t_rf", "t_cnv", "t_sr", "t_on", "t_df", "t_off", "t_rr", "t_rf2")
+    times = measure.need(values, *EVENTS)
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise measure.MeasureError("phase events are out of order")
     charges = group_charges(values, probes)

@@ -53,15 +53,15 @@ def test_netlist_without_demux_fails():
 # WEIGHTS
 
 def test_weights_follow_the_charge_accounting():
-    assert charge_bench.window_weight("side", "reset_open") == 1.0
+    assert charge_bench.window_weight("side", "early") == 1.0
     assert charge_bench.window_weight("side", "share_on") == 1.0
     assert charge_bench.window_weight("side", "open") == 0.0
     assert charge_bench.window_weight("side", "after") == 0.0
     assert charge_bench.window_weight("hold", "open") == charge_bench.HOLD_WEIGHT
     assert charge_bench.window_weight("hold", "tail") == charge_bench.HOLD_WEIGHT
     assert charge_bench.window_weight("hold", "after") == 1.0
-    assert charge_bench.window_weight("hold", "share_off") == 1.0
-    assert charge_bench.window_weight("lsb", "reset_open") == pytest.approx(1 / 16)
+    assert charge_bench.window_weight("hold", "early") == 1.0
+    assert charge_bench.window_weight("lsb", "early") == pytest.approx(1 / 16)
     assert charge_bench.window_weight("lsb", "open") == 0.0
 
 
@@ -79,8 +79,8 @@ def test_group_charges_known_answer():
     _, probes = probes_of()
     values = raw_charges(probes, {("xmdemux_s", "open"): -0.4, ("xmdemux_d", "open"): 3.0,
                                   ("xmdemux_d", "share_on"): 0.3, ("xmdemux_s", "after"): 0.1,
-                                  ("xmsmp_n_d", "reset_open"): 0.2, ("xmsmp_n_s", "before"): -0.05,
-                                  ("xmrst_n_s", "after"): 5.0, ("xmrlsb_n_s", "reset_open"): 1.6})
+                                  ("xmsmp_n_d", "early"): 0.2, ("xmsmp_n_s", "early"): -0.05,
+                                  ("xmrst_n_s", "after"): 5.0, ("xmrlsb_n_s", "early"): 1.6})
     charges = charge_bench.group_charges(values, probes)
     assert charges["demux_channel"] == pytest.approx(0.3 - 0.5, abs=1e-9)
     assert charges["demux_overlap"] == pytest.approx(0.1, abs=1e-9)
@@ -115,7 +115,7 @@ def test_fixed_point_settled_or_erratic_takes_the_last_value():
 
 
 def level_log(probes, times, held, hold_times=(4.51e-6, 5.01e-6, 5.51e-6)):
-    names = ("t_rf", "t_cnv", "t_sr", "t_on", "t_df", "t_off", "t_rr", "t_rf2")
+    names = charge_bench.EVENTS
     lines = [f"raw {name} {value}" for name, value in zip(names, times)]
     lines += [f"raw held{k} {value - 0.4}" for k, value in enumerate(held)] + ["raw held_base 0.4"]
     lines += [f"raw t_hold{k} {hold_time}" for k, hold_time in enumerate(hold_times)]
@@ -126,21 +126,21 @@ def level_log(probes, times, held, hold_times=(4.51e-6, 5.01e-6, 5.51e-6)):
 
 def test_level_error_known_answer_and_event_order():
     _, probes = probes_of()
-    times = [1e-7 * k for k in range(1, 9)]
+    times = [1e-7 * k for k in range(1, 7)]
     ideal = 0x7FF / 4096.0
     held = [ideal + 300e-6 + 1e-3 * 0.8 ** k for k in range(3)]
     charges, error, step = charge_bench.level_figures(level_log(probes, times, held), probes, 0x7FF)
     assert error == pytest.approx(300.0, abs=0.01)
     assert step == pytest.approx(1e3 * (0.64 - 0.8), abs=0.01)
     swapped = list(times)
-    swapped[4], swapped[5] = swapped[5], swapped[4]
+    swapped[2], swapped[3] = swapped[3], swapped[2]
     with pytest.raises(measure.MeasureError):
         charge_bench.level_figures(level_log(probes, swapped, held), probes, 0x7FF)
 
 
 def test_level_with_missing_held_value_fails():
     _, probes = probes_of()
-    text = level_log(probes, [1e-7 * k for k in range(1, 9)], [0.5, 0.5, 0.5]).replace("raw held1", "raw x")
+    text = level_log(probes, [1e-7 * k for k in range(1, 7)], [0.5, 0.5, 0.5]).replace("raw held1", "raw x")
     with pytest.raises(measure.MeasureError):
         charge_bench.level_figures(text, probes, 0x7FF)
 
@@ -159,6 +159,6 @@ def test_deck_selects_channel_zero_late_and_starts_near_the_code():
 
 def test_level_with_stale_hold_time_fails():
     _, probes = probes_of()
-    text = level_log(probes, [1e-7 * k for k in range(1, 9)], [0.5, 0.5, 0.5], (4.51e-6, 4.51e-6, 5.51e-6))
+    text = level_log(probes, [1e-7 * k for k in range(1, 7)], [0.5, 0.5, 0.5], (4.51e-6, 4.51e-6, 5.51e-6))
     with pytest.raises(measure.MeasureError):
         charge_bench.level_figures(text, probes, 0x7FF)

@@ -72,7 +72,7 @@ corner (`benches/trim_code.inc`).
 | tap_mux | `cells/tap_mux.spice` | two 16:1 muxes with select latches open only in reset |
 | dac_core | `cells/dac_core.spice` | split cap_cmim DAC, bottom-plate gates, top-plate reset, sampling switch, 5-bit MIM trim |
 | dac_drivers | `cells/dac_drivers.spice` | code latches and break-before-make bottom-plate drive |
-| hold_bank | `cells/hold_bank.spice` | four sg13_hv demux switches with level shifters, channel latches, 4 pF hold capacitors |
+| hold_bank | `cells/hold_bank.spice` | four channel slices (select latch, level shifter, tied and slowly falling gate drive, sg13_hv demux, 4 pF hold capacitor) and the sensed `dmx_off` |
 | gate_pump | `cells/gate_pump.spice` | charge pump for the demux gate rail vpp |
 | phase_gen | `cells/phase_gen.spice` | clock buffer, rppd one-shot for reset, non-overlapping phases |
 | sequencer | `rtl/sequencer.sv` | code registers, bursts, round robin, one-hot selects |

@@ -22,7 +22,7 @@ In the first CI run the function bench stopped at ss_cold after 10.6 us (ngspice
 
 ## Initial conditions behind cap_cmim
 
-The kit's cap_cmim is a subcircuit with 55 mohm in series with the capacitor. An `.ic` on the hold node alone is undone at the first time step, because the inner node of the capacitor starts at 0 V and the resistor pulls the outer node to it. The first static runs started their holds at 0 V instead of near their codes, had not converged after six refresh periods, and read -4 to -8 mV with a drift of 5 to 9 mV over the last period. The round-robin decks now set the inner node too (`v(xdut.xhold.xch0.1)` and the load capacitor's). The droop bench has the same flaw: its channel 0 starts at 0 V and reaches only part of full scale in its 16 refresh cycles before the droop is measured, so its high case reads less leakage than a full-scale channel would. Its `.ic` is fixed in the same way in the next change.
+The kit's cap_cmim is a subcircuit with 55 mohm in series with the capacitor. An `.ic` on the hold node alone is undone at the first time step, because the inner node of the capacitor starts at 0 V and the resistor pulls the outer node to it. The first static runs started their holds at 0 V instead of near their codes, had not converged after six refresh periods, and read -4 to -8 mV with a drift of 5 to 9 mV over the last period. The round-robin decks now set the inner node too (`v(xdut.xhold.xch0.xcap.1)` and the load capacitor's). The droop bench has the same flaw: its channel 0 starts at 0 V and reaches only part of full scale in its 16 refresh cycles before the droop is measured, so its high case reads less leakage than a full-scale channel would. Its `.ic` is fixed in the same way in the next change.
 
 ## Function row missed at tt
 
