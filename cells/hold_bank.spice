@@ -54,7 +54,7 @@ XMtn_p tiehb tieh vpp vpp sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28
 * The gate rises fast and falls through a long device, about 40 mV/ns at tt, so the channel
 * charge returns while the demux still joins mid and the hold.
 XMup gate enb vpp vpp sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; about 1 ns rise
-XMslow gate sink vss vss sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 120 nA at ss_cold
+XMslow gate sink vss vss sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; about 120 nA at ss_cold
 XMtl_n mid rst tiemid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; minimum, carries only the gate charge
 XMtl_p mid rstb tiemid vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; covers vlo above 0.6 V
 XMtie_n tiemid tieh gate vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; keeps vpp off the lv half

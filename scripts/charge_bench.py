@@ -31,9 +31,9 @@ LSB_WEIGHT = (16 / 15) / (16 + 16 / 15)
 # with that terminal. Side nodes are the top plate, lsb and mid.
 PROBED = {"dac_core": {"top": "side", "lsb": "lsb", "mid": "side"},
           "hold_channel": {"mid": "side", "hold": "hold"}}
-GROUPS = [("reset", re.compile(r"^xmrst_")), ("lsb_reset", re.compile(r"^xmrlsb_")), ("trim", re.compile(r"^xmtrim")),
-          ("sampling", re.compile(r"^xmsmp_")), ("demux", re.compile(r"^xmdemux$")), ("tie", re.compile(r"^xmt(ie|l)_")),
-          ("hold_other", re.compile(r"^xm"))]
+GROUPS = [("reset", re.compile(r"^xmrst_")), ("lsb_reset", re.compile(r"^xmrlsb_")),
+          ("trim", re.compile(r"^xmtrim")), ("sampling", re.compile(r"^xmsmp_")),
+          ("demux", re.compile(r"^xmdemux$")), ("tie", re.compile(r"^xmt(ie|l)_")), ("hold_other", re.compile(r"^xm"))]
 INSTANCE = {"dac_core": "xdut.xcore", "hold_channel": "xdut.xhold.xch0"}
 GATE_NODE = "xdut.xhold.xch0.gate"
 
