@@ -121,8 +121,12 @@ XCload1 out1 0 cap_cmim w=11.5u l=11.5u
 XCload2 out2 0 cap_cmim w=11.5u l=11.5u
 XCload3 out3 0 cap_cmim w=11.5u l=11.5u
 
-* The hold nodes start near their levels to save the first charge.
-.ic v(out0)=0.99 v(out1)=0 v(out2)=0.99 v(out3)=0
+* The hold nodes start near their levels to save the first charge. The inner node of each
+* cap_cmim starts there too, or its series resistor pulls the hold back to 0 V.
+.ic v(out0)=0.99 v(xdut.xhold.xch0.xcap.1)=0.99 v(xcload0.1)=0.99
++ v(out1)=0 v(xdut.xhold.xch1.xcap.1)=0 v(xcload1.1)=0
++ v(out2)=0.99 v(xdut.xhold.xch2.xcap.1)=0.99 v(xcload2.1)=0.99
++ v(out3)=0 v(xdut.xhold.xch3.xcap.1)=0 v(xcload3.1)=0
 .control
 save out0 out1
 tran 10n 72.2u 0 5n uic

@@ -56,9 +56,11 @@ XCload0 out0 0 cap_cmim w=11.5u l=11.5u
 .nodeset v(xcore.xtrim2.gate_ground)={trim_bit2 > 0 ? rail : 0} v(xcore.xtrim2.gate_tie)={trim_bit2 > 0 ? 0 : rail}
 .nodeset v(xcore.xtrim3.gate_ground)={trim_bit3 > 0 ? rail : 0} v(xcore.xtrim3.gate_tie)={trim_bit3 > 0 ? 0 : rail}
 .nodeset v(xcore.xtrim4.gate_ground)={trim_bit4 > 0 ? rail : 0} v(xcore.xtrim4.gate_tie)={trim_bit4 > 0 ? 0 : rail}
-.nodeset v(xhold.gate0)={network==1 ? rail : 0} v(xhold.gateb0)={network==1 ? 0 : rail}
-.nodeset v(xhold.gate1)=0 v(xhold.gateb1)={rail} v(xhold.gate2)=0 v(xhold.gateb2)={rail}
-.nodeset v(xhold.gate3)=0 v(xhold.gateb3)={rail}
+.nodeset v(xhold.xch0.gate)={network==1 ? rail : 0} v(xhold.xch0.en)={network==1 ? rail : 0} v(xhold.xch0.enb)={network==1 ? 0 : rail}
+.nodeset v(xhold.xch0.tieh)={network==0 ? rail : 0} v(xhold.xch0.tiehb)={network==0 ? 0 : rail}
+.nodeset v(xhold.xch1.gate)=0 v(xhold.xch1.en)=0 v(xhold.xch1.enb)={rail} v(xhold.xch1.tieh)=0 v(xhold.xch1.tiehb)={rail}
+.nodeset v(xhold.xch2.gate)=0 v(xhold.xch2.en)=0 v(xhold.xch2.enb)={rail} v(xhold.xch2.tieh)=0 v(xhold.xch2.tiehb)={rail}
+.nodeset v(xhold.xch3.gate)=0 v(xhold.xch3.en)=0 v(xhold.xch3.enb)={rail} v(xhold.xch3.tieh)=0 v(xhold.xch3.tiehb)={rail}
 
 * DC PATH
 * Gives the floating nodes an operating point. Its corner lies near 30 Hz, four decades below the
@@ -136,12 +138,12 @@ set reset_v2_value = $&reset_v2
 * SHARE NETWORK
 alterparam network=1
 reset
-noise v(xhold.xch0.1) Vnoise_in dec 10 300k 100G
+noise v(xhold.xch0.xcap.1) Vnoise_in dec 10 300k 100G
 let share_v2 = onoise_total^2
 set share_v2_value = $&share_v2
 alterparam rdc=1e8
 reset
-noise v(xhold.xch0.1) Vnoise_in dec 10 300k 100G
+noise v(xhold.xch0.xcap.1) Vnoise_in dec 10 300k 100G
 let share_v2_check = onoise_total^2
 set share_v2_check_value = $&share_v2_check
 

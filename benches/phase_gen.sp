@@ -132,16 +132,16 @@ XCload3 out3 0 cap_cmim w=11.5u l=11.5u
 
 * START NEAR THE CYCLE
 * Hold nodes, the pumped rail and the inner nodes of their cap_cmim start near their levels.
-.ic v(out0)=0.545 v(xhold.xch0.1)=0.545 v(xcload0.1)=0.545
-+ v(out1)=0.3 v(xhold.xch1.1)=0.3 v(xcload1.1)=0.3
-+ v(out2)=0.6 v(xhold.xch2.1)=0.6 v(xcload2.1)=0.6
-+ v(out3)=0.9 v(xhold.xch3.1)=0.9 v(xcload3.1)=0.9
+.ic v(out0)=0.545 v(xhold.xch0.xcap.1)=0.545 v(xcload0.1)=0.545
++ v(out1)=0.3 v(xhold.xch1.xcap.1)=0.3 v(xcload1.1)=0.3
++ v(out2)=0.6 v(xhold.xch2.xcap.1)=0.6 v(xcload2.1)=0.6
++ v(out3)=0.9 v(xhold.xch3.xcap.1)=0.9 v(xcload3.1)=0.9
 + v(vpp)=2.3 v(xpump.xcs.1)=2.3
 
 .csparam vdd_value={vdd}
 
 .control
-save rst rstb rstd rstdb smp smpb cnv dmx dmx_off xhold.gate0 hi0 hib0 lo0 lob0 hi7 hib7 lo7 lob7 i(vphase) i(vdrivers)
+save rst rstb rstd rstdb smp smpb cnv dmx dmx_off xhold.xch0.gate hi0 hib0 lo0 lob0 hi7 hib7 lo7 lob7 i(vphase) i(vdrivers)
 tran 10n 2.3u 0 5n uic
 let vh = vdd_value/2
 let high = 0.8*vdd_value
@@ -173,7 +173,7 @@ let td = cnv_on0 - 5n
 
 * CYCLE 1, RISING EDGE
 let td = 1.499e-06 - 5n
-meas tran gate_off0 when v(xhold.gate0)=$&vh fall=1 td=$&td
+meas tran gate_off0 when v(xhold.xch0.gate)=$&vh fall=1 td=$&td
 meas tran dmx_off0 when v(dmx)=$&vh fall=1 td=$&td
 meas tran rst_on0 when v(rst)=$&vh rise=1 td=$&td
 meas tran rstb_on0 when v(rstb)=$&vh fall=1 td=$&td
@@ -223,7 +223,7 @@ let td = cnv_on1 - 5n
 
 * CYCLE 2, RISING EDGE
 let td = 1.999e-06 - 5n
-meas tran gate_off1 when v(xhold.gate0)=$&vh fall=1 td=$&td
+meas tran gate_off1 when v(xhold.xch0.gate)=$&vh fall=1 td=$&td
 meas tran dmx_off1 when v(dmx)=$&vh fall=1 td=$&td
 meas tran rst_on1 when v(rst)=$&vh rise=1 td=$&td
 meas tran rstb_on1 when v(rstb)=$&vh fall=1 td=$&td

@@ -10,7 +10,7 @@ import static_bench  # noqa: E402
 import wholecircuit  # noqa: E402
 
 # Nodes of the floating network inside each block. A trim plate belongs to it only while its bit is off.
-NETWORK = {"dac_core": {"top", "lsb", "mid"}, "dac_trim_bit": {"top", "plate"}, "hold_bank": {"mid"}}
+NETWORK = {"dac_core": {"top", "lsb", "mid"}, "dac_trim_bit": {"top", "plate"}, "hold_channel": {"mid"}}
 GROUPS = [("xmrst", "reset"), ("xmrlsb", "reset_lsb"), ("xmsmp", "sampling")]
 TERMINALS = ("d", "g", "s", "b")
 BOOST = 0.06
@@ -30,7 +30,7 @@ class BenchError(Exception):
 def group_of(block, device):
     if block == "dac_trim_bit":
         return "trim"
-    if block == "hold_bank":
+    if block == "hold_channel":
         return "demux"
     for prefix, group in GROUPS:
         if device.startswith(prefix):
@@ -64,7 +64,7 @@ def instrument(netlist):
             line = " ".join(words)
         lines.append(line)
     blocks = {ammeter["block"] for ammeter in ammeters}
-    missing = [name for name in ("dac_core", "hold_bank") if name not in blocks]
+    missing = [name for name in ("dac_core", "hold_channel") if name not in blocks]
     if missing:
         raise BenchError("no device on the floating network in " + ", ".join(missing))
     return "\n".join(lines) + "\n", ammeters
@@ -76,8 +76,8 @@ def vector_names(ammeters, trim):
     for ammeter in ammeters:
         if ammeter["block"] == "dac_core":
             names.append((f"v.xcore.{ammeter['source']}#branch", ammeter["group"]))
-        elif ammeter["block"] == "hold_bank":
-            names.append((f"v.xhold.{ammeter['source']}#branch", ammeter["group"]))
+        elif ammeter["block"] == "hold_channel":
+            names += [(f"v.xhold.xch{channel}.{ammeter['source']}#branch", ammeter["group"]) for channel in range(4)]
         else:
             for bit in range(5):
                 if ammeter["node"] == "plate" and (trim >> bit) & 1:
@@ -147,13 +147,17 @@ def deck(header, netlist_path, trim, vector_list):
     lines += ["Iprobe_top 0 mid dc 0 ac 1"]
     lines += ["* Latch states, so the operating point does not fall back to a transient one.",
               ".nodeset v(xcore.smp_gate)={2*vdd-0.15} v(xcore.smp_gateb)=0",
-              ".nodeset v(xhold.gate0)={demux*(2*vdd-0.15)} v(xhold.gateb0)={(1-demux)*(2*vdd-0.15)}"]
+              ".nodeset v(xhold.xch0.gate)={demux*(2*vdd-0.15)} v(xhold.xch0.en)={demux*(2*vdd-0.15)}",
+              ".nodeset v(xhold.xch0.enb)={(1-demux)*(2*vdd-0.15)}"]
     for bit in range(5):
         on = (trim >> bit) & 1
         lines.append(f".nodeset v(xcore.xtrim{bit}.gate_ground)={{{on}*(2*vdd-0.15)}} "
                      f"v(xcore.xtrim{bit}.gate_tie)={{{1 - on}*(2*vdd-0.15)}}")
     for channel in range(1, 4):
-        lines.append(f".nodeset v(xhold.gate{channel})=0 v(xhold.gateb{channel})={{2*vdd-0.15}}")
+        lines.append(f".nodeset v(xhold.xch{channel}.gate)=0 v(xhold.xch{channel}.en)=0 "
+                     f"v(xhold.xch{channel}.enb)={{2*vdd-0.15}}")
+    for channel in range(4):
+        lines.append(f".nodeset v(xhold.xch{channel}.tieh)=0 v(xhold.xch{channel}.tiehb)={{2*vdd-0.15}}")
     for name, side in (("unit", UNIT_SIDE), ("bridge", BRIDGE_SIDE), ("trim", TRIM_SIDE)):
         lines += [f"XCprobe_{name} probe_{name} 0 cap_cmim w={side:.2f}u l={side:.2f}u",
                   f"Rprobe_{name} probe_{name} 0 1e12", f"Iprobe_{name} 0 probe_{name} dc 0 ac 1"]

@@ -9,7 +9,8 @@ import static_bench  # noqa: E402
 import wholecircuit  # noqa: E402
 
 CODES = [0x0FF, 0x7FF, 0x800, 0xFA0]
-PERIODS = 2
+STOP_NS = 8000
+WINDOW_NS = 4000
 LIMIT_UV = 20.0
 REFERENCE_OPTIONS = "trtol=1 xtrtol=1 reltol=1e-5"
 
@@ -31,11 +32,10 @@ def main():
     try:
         trim = static_bench.committed_trim()
         starts = [static_bench.nominal_voltage(code) - 1e-3 for code in CODES]
-        stop_ns = PERIODS * 8000
         runs = {"setting": dict(max_step_ns=wholecircuit.MAX_STEP_NS),
                 "reference": dict(max_step_ns=wholecircuit.MAX_STEP_NS / 2, options=REFERENCE_OPTIONS)}
         decks = {name: wholecircuit.round_robin_deck(f"solver check, {name}", CODES, trim, header, netlist,
-                                                     stop_ns, 8000, starts, **settings)
+                                                     STOP_NS, WINDOW_NS, starts, **settings)
                  for name, settings in runs.items()}
         logs = wholecircuit.run_decks(decks, folder, at_once=2)
         held = {name: held_values(text) for name, text in logs.items()}

@@ -17,10 +17,11 @@ XMsmp top smp_gate mid vss sg13_hv_nmos w=2u l=0.45u
 XMhi_n vhi hi plate vss sg13_lv_nmos w=0.5u l=0.3u
 XCunit top plate cap_cmim w=6.4u l=6.4u
 .ends dac_core
-.subckt hold_bank mid out0 vss
-XMsw0 mid gate0 out0 vss sg13_hv_nmos w=0.7u l=0.45u
-XMdm0 mid gateb0 mid vss sg13_hv_nmos w=0.35u l=0.45u
-.ends hold_bank
+.subckt hold_channel mid hold vss
+XMdemux mid gate hold vss sg13_hv_nmos w=0.7u l=0.45u
+XMtl_n mid rst tiemid vss sg13_lv_nmos w=0.3u l=0.13u
+XMup gate enb vpp vpp sg13_hv_pmos w=0.6u l=0.45u
+.ends hold_channel
 """
 C0 = 62.5e-15
 BRIDGE = C0 * 16 / 15
@@ -34,9 +35,8 @@ def test_instrument_puts_ammeters_only_on_the_network():
     assert ("xmrst_n", "top", "reset") in found
     assert ("xmsmp", "top", "sampling") in found and ("xmsmp", "mid", "sampling") in found
     assert ("xmtie", "plate", "trim") in found and ("xmtie", "top", "trim") in found
-    assert ("xmsw0", "mid", "demux") in found
-    assert sum(1 for device, _, _ in found if device == "xmdm0") == 1
-    assert not any(device in ("xmhi_n", "xminv_n") for device, _, _ in found)
+    assert ("xmdemux", "mid", "demux") in found and ("xmtl_n", "mid", "demux") in found
+    assert not any(device in ("xmhi_n", "xminv_n", "xmup") for device, _, _ in found)
     assert "vam_xmsmp_s mid xmsmp_s_am 0" in text
     assert "XMsmp xmsmp_d_am smp_gate xmsmp_s_am vss sg13_hv_nmos" in text
     assert "XCunit top plate cap_cmim" in text
@@ -44,7 +44,7 @@ def test_instrument_puts_ammeters_only_on_the_network():
 
 def test_instrument_fails_without_the_network():
     with pytest.raises(leakage_bench.BenchError):
-        leakage_bench.instrument(NETLIST.replace("hold_bank", "other_bank"))
+        leakage_bench.instrument(NETLIST.replace("hold_channel", "other_channel"))
 
 
 def test_plate_terminals_count_only_for_bits_that_are_off():
@@ -55,7 +55,7 @@ def test_plate_terminals_count_only_for_bits_that_are_off():
     assert "v.xcore.xtrim1.vam_xmtie_d#branch" in names
     assert "v.xcore.xtrim1.vam_xmground_d#branch" in names
     assert "v.xcore.xtrim2.vam_xmground_d#branch" not in names
-    assert "v.xhold.vam_xmsw0_d#branch" in names
+    assert "v.xhold.xch0.vam_xmdemux_d#branch" in names and "v.xhold.xch3.vam_xmdemux_d#branch" in names
 
 
 # LEVELS AND CAPACITANCE
