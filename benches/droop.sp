@@ -129,7 +129,7 @@ XCload3 out3 0 cap_cmim w=11.5u l=11.5u
 + v(out3)=0 v(xdut.xhold.xch3.xcap.1)=0 v(xcload3.1)=0
 .control
 save out0 out1
-tran 10n 72.2u 0 5n uic
+tran 10n 72.2u 0 2n uic
 meas tran high_start find v(out0) at=8.1u
 meas tran high_8us find v(out0) at=16.1u
 meas tran high_32us find v(out0) at=40.1u

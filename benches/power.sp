@@ -122,7 +122,7 @@ XCload3 out3 0 cap_cmim w=11.5u l=11.5u
 
 .control
 save i(vsup) i(vref) vdd vref_s
-tran 10n 24.05u 0 5n uic
+tran 10n 24.05u 0 2n uic
 meas tran idd avg i(vsup) from=16.05u to=24.05u
 meas tran iref avg i(vref) from=16.05u to=24.05u
 let idd_pos = -idd

@@ -122,7 +122,7 @@ XCload3 out3 0 cap_cmim w=11.5u l=11.5u
 
 .control
 save out0
-tran 10n 56.2u 0 5n uic
+tran 10n 56.2u 0 2n uic
 meas tran held_64 find v(out0) at=40.1u
 meas tran held_settled find v(out0) at=56.1u
 echo "raw held_64 $&held_64"

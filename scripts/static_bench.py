@@ -9,8 +9,8 @@ import wholecircuit  # noqa: E402
 
 RUNS = {"below": [0x7FC, 0x7FD, 0x7FE, 0x7FF], "above": [0x800, 0x801, 0x802, 0x803]}
 TRIM_FILE = os.path.join(wholecircuit.ROOT, "benches", "trim_code.inc")
-PERIODS = 5
-START_OFFSET_V = -1e-3
+PERIODS = 4
+START_OFFSET_V = 0.0
 
 
 def committed_trim(path=TRIM_FILE):
