@@ -43,7 +43,11 @@ Xcore vlo vhi 0 0 0 0 0 0 0 hi7 vdd vdd vdd vdd vdd vdd vdd hib7
 + rst rstb rst rstb smp smpb trim0 trim1 trim2 trim3 trim4 mid vpp vdd 0 dac_core
 
 * HOLD
-Xhold mid vdd 0 0 0 vdd 0 dmx dmxb dmx_off vpp out0 out1 out2 out3 vdd 0 hold_bank
+* The select latches of hold_bank get rstb low in both networks, so each latch stays
+* transparent through its pMOS and the operating point cannot drop the selection of channel 0.
+* Only the hold_bank copy of rstb is held so; its tie stays off in share because rst is low.
+Vhold_rstb hold_rstb 0 0
+Xhold mid vdd 0 0 0 rst hold_rstb dmx dmxb dmx_off vpp out0 out1 out2 out3 vdd 0 hold_bank
 XCload0 out0 0 cap_cmim w=11.5u l=11.5u
 
 * LATCH STATES
@@ -56,11 +60,22 @@ XCload0 out0 0 cap_cmim w=11.5u l=11.5u
 .nodeset v(xcore.xtrim2.gate_ground)={trim_bit2 > 0 ? rail : 0} v(xcore.xtrim2.gate_tie)={trim_bit2 > 0 ? 0 : rail}
 .nodeset v(xcore.xtrim3.gate_ground)={trim_bit3 > 0 ? rail : 0} v(xcore.xtrim3.gate_tie)={trim_bit3 > 0 ? 0 : rail}
 .nodeset v(xcore.xtrim4.gate_ground)={trim_bit4 > 0 ? rail : 0} v(xcore.xtrim4.gate_tie)={trim_bit4 > 0 ? 0 : rail}
-.nodeset v(xhold.xch0.gate)={network==1 ? rail : 0} v(xhold.xch0.en)={network==1 ? rail : 0} v(xhold.xch0.enb)={network==1 ? 0 : rail}
-.nodeset v(xhold.xch0.tieh)={network==0 ? rail : 0} v(xhold.xch0.tiehb)={network==0 ? 0 : rail}
-.nodeset v(xhold.xch1.gate)=0 v(xhold.xch1.en)=0 v(xhold.xch1.enb)={rail} v(xhold.xch1.tieh)=0 v(xhold.xch1.tiehb)={rail}
-.nodeset v(xhold.xch2.gate)=0 v(xhold.xch2.en)=0 v(xhold.xch2.enb)={rail} v(xhold.xch2.tieh)=0 v(xhold.xch2.tiehb)={rail}
-.nodeset v(xhold.xch3.gate)=0 v(xhold.xch3.en)=0 v(xhold.xch3.enb)={rail} v(xhold.xch3.tieh)=0 v(xhold.xch3.tiehb)={rail}
+* Channel 0 is latched as selected, and every latch of hold_bank starts in the state of the
+* network, because the select latch is closed outside reset and gmin stepping can flip it.
+.param share={network==1 ? 1 : 0}
+.nodeset v(xhold.xch0.latch)={vdd} v(xhold.xch0.sel)={vdd} v(xhold.xch0.selb)=0
+.nodeset v(xhold.xch0.off)={(1-share)*vdd} v(xhold.xch0.on)={share*vdd}
+.nodeset v(xhold.xch0.en)={share*rail} v(xhold.xch0.enb)={(1-share)*rail} v(xhold.xch0.gate)={share*rail}
+.nodeset v(xhold.xch0.tieb)={share*vdd} v(xhold.xch0.tie)={(1-share)*vdd}
+.nodeset v(xhold.xch0.tieh)={(1-share)*rail} v(xhold.xch0.tiehb)={share*rail}
+.nodeset v(xhold.xch0.sink)=0 v(xhold.busy0)={share*vdd}
+.nodeset v(xhold.armed)={share*vdd} v(xhold.armedb)=0 v(xhold.postb)={vdd} v(dmx_off)={(1-share)*vdd}
+.nodeset v(xhold.xch1.latch)=0 v(xhold.xch1.sel)=0 v(xhold.xch1.selb)={vdd} v(xhold.xch1.gate)=0
++ v(xhold.xch1.en)=0 v(xhold.xch1.enb)={rail} v(xhold.xch1.tieh)=0 v(xhold.xch1.tiehb)={rail}
+.nodeset v(xhold.xch2.latch)=0 v(xhold.xch2.sel)=0 v(xhold.xch2.selb)={vdd} v(xhold.xch2.gate)=0
++ v(xhold.xch2.en)=0 v(xhold.xch2.enb)={rail} v(xhold.xch2.tieh)=0 v(xhold.xch2.tiehb)={rail}
+.nodeset v(xhold.xch3.latch)=0 v(xhold.xch3.sel)=0 v(xhold.xch3.selb)={vdd} v(xhold.xch3.gate)=0
++ v(xhold.xch3.en)=0 v(xhold.xch3.enb)={rail} v(xhold.xch3.tieh)=0 v(xhold.xch3.tiehb)={rail}
 
 * DC PATH
 * Gives the floating nodes an operating point. Its corner lies near 30 Hz, four decades below the

@@ -48,6 +48,16 @@ Cwire_latch latch vss 0.5f
 Cwire_keep keep vss 1f
 Cwire_hi hi vss 2f
 Cwire_lo lo vss 2f
+
+* LOCAL WIRE
+Cwire_bit_n bit_n vss 1f
+Cwire_go_n go_n vss 1f
+Cwire_go_stack go_stack vss 1f
+Cwire_go go vss 1f
+Cwire_lo_off lo_off vss 1f
+Cwire_hi_off hi_off vss 1f
+Cwire_hib_stack hib_stack vss 1f
+Cwire_lob_stack lob_stack vss 1f
 .ends driver_slice
 
 .subckt dac_drivers code0 code1 code2 code3 code4 code5 code6 code7 rst rstb cnv hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 vdd vss
