@@ -147,16 +147,17 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
      - The demux leaves about -1.7 fC on the hold at every share at vlo = 0 V, which a dummy on
        mid cannot reach (-0.55 mV at 0x0FF).
      - serious
-     - The demux gate is referred to the held voltage and its channel charge returns while the
-       channel still joins both sides; no dummy on mid.
+     - The demux gate is tied to mid (near the held value) in reset and falls slowly at the end
+       of share, so its channel charge returns while the channel still joins both sides; no dummy
+       on mid. The net charge is not yet inside 0.1 fC.
      - ``charge`` bench (demux channel and overlap charge at three levels, every corner);
        ``function`` and ``static`` rows
    * - R14
      - The reset dummy's gate rises before the reset switch opens, so the dummy draws its charge
        from vlo through the closed switch (-0.5 fC on the top plate).
      - serious
-     - The dummies take their own phase ``rstd``, which moves only after the reset gate is sensed
-       off.
+     - The reset gate ramps slowly, and the dummies are removed, because with the slow ramp they
+       took charge that was no longer there. ``rstd`` stays as a sensed phase for later use.
      - ``charge`` bench, reset group; ``phase_gen`` bench gaps
    * - R15
      - At ff_hot the lv span-trim switches leak 0.9 to 3.2 nA off the floating network.
@@ -180,14 +181,15 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
    * - R18
      - Whole-circuit runs stop with the solution NaN, and the stop moves with round-off.
      - serious
-     - One caught stop came at the regenerative edge of the phase_gen one-shot, which is gone
-       (``doc/notes/whole_circuit.md``).
+     - The stops came where a slow ramp drove a high-gain stage into a node with no wire load.
+       Every internal logic node now carries an estimated 1 fF (``doc/notes/whole_circuit.md``).
      - every transient bench runs to its end at every corner in CI, or stands in
        ``signoff/pending``
    * - R19
      - Held values move +32 uV (trtol 3) and +110 uV (trtol 10) against the default settings.
      - serious
-     - One solver setting for every transient bench, a 5 ns maximum step with the default trtol.
+     - One solver setting for every transient bench: gear, reltol 1e-4, the default trtol,
+       rshunt 1e12 and a 2 ns maximum step.
      - ``make solver-check`` against trtol 1, reltol 1e-5 and a halved step at every corner
        (``doc/notes/solver.md``)
    * - R20
@@ -229,7 +231,8 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
    * - R26
      - The demux overlap charge coupled onto mid before the channel forms never returns.
      - serious
-     - The referred gate rises to just below threshold while mid is tied to vlo in reset.
+     - In reset the gate is tied to mid at vlo, so only the swing from vlo couples onto the
+       floating mid. The overlap part is reported apart and is not cancelled yet.
      - ``charge`` bench, demux overlap part reported apart
    * - R27
      - About 65 fF of C_T is not MIM, so the fine gain moves 0.57% and -0.77% at the corners with
@@ -258,5 +261,6 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
      - Slow ideal ramps left -0.14 and +0.17 mV from the demux, and the reset's off pMOS overlap
        left +240 uV at mid-scale.
      - serious
-     - The reset gate ramps slowly over the last part of its swing with balanced overlaps.
+     - The reset gate ramps over about 5 ns with equal nMOS and pMOS widths. The residue is still
+       150 to 420 uV after three recorded attempts (``doc/notes/phase_gen.md``).
      - ``charge`` bench at three levels, every corner

@@ -18,9 +18,20 @@ The whole circuit holds about 600 PSP transistors. One 500 ns cycle costs 9 to 1
 
 ## Runs that stop with 'timestep too small'
 
-In the first CI run the function bench stopped at ss_cold after 10.6 us (ngspice names `trim1`) and at ff_hot after 84 us, and the static bench at ff_hot after 32 us (`vref`). The node that ngspice names is always a bench input behind its source resistor, and it moved from run to run, so it names where Newton gave up rather than the cause. A 100 fF pin load on the trim inputs and 20 fF on the selects and the clock were kept, as they are real pin loads; driving vref without its 20 ohm source resistor and itl4=100 did not help.
+The whole-circuit decks stopped with 'timestep too small' at times that moved with every change, and ngspice always named a bench input (`code0`, `trim1`, `clk`, `vref`). With `set ngdebug` every node turned NaN within one Newton solve, and the named node is only the first in the numbering, so the message names no device.
 
-We caught one such stop in a short deck. The first start-up deck (round robin from power-up, tt, 5 ns maximum step, phase_gen with its rppd one-shot) stopped at 20.1212 us on `code0`, at the same time in three runs. With `set ngdebug` every node turned NaN within one Newton solve, and ngspice named `clk`, the first node in its numbering, so the message does not name a device either. We saved every node from 20.0 us to the stop. In the last 5 ns step the one-shot's detector output `fired_n` fell from 1.02 to 0.74 V while `shot` left 0 V, which is the regenerative edge of the one-shot latch (a slow rppd ramp into a long-L inverter that closes a positive feedback loop). No node was outside the rails by more than the 0.2 V that the stacked internal nodes of the demux gating reach. The same deck with `option rshunt=1e12` ran to its end. So the stop came from the solver meeting a regenerative edge driven by a slow ramp, not from a device outside its range. phase_gen no longer has that one-shot; every phase now comes from gate delays and sensed gate levels. The cause was not traced to one device model, and every whole-circuit deck is checked to run to its end at every corner in CI.
+We saved every node over the last few hundred nanoseconds of four such stops and read the last accepted points:
+
+| Deck | Stop | What was switching |
+|---|---|---|
+| start-up, tt, old phase_gen | 20.121 us | the one-shot detector (long-L inverter on an rppd ramp) leaving its threshold |
+| start-up, ss_cold | 6.760 us | the sense inverter on the slow rstb ramp tripping |
+| trim search, tt | 6.051 us | the long-L off sense on the slowly falling demux gate tripping |
+| charge, tt, mid-scale | 4.550 us | the same demux gate sense, one cycle earlier in that deck |
+
+No node was outside the rails by more than the 0.2 V that stacked internal nodes reach. Each stop came where a slow ramp drove a high-gain stage through its threshold into a node that carried nothing but the gates and junctions of minimum devices, a femtofarad or less. Such a node gives Newton almost no capacitance to hold it, and one solve ran away to NaN. `rshunt=1e12` and `gmin=1e-10` did not move the stop, while a smaller maximum step (2 or 1 ns) moved some stops and removed others, which is why the stops looked like round-off.
+
+The cause is in the netlists, which had no wire load on most internal logic nodes. Every internal node of phase_gen, dac_drivers, hold_bank, tap_mux, gate_pump and the level shifters of dac_core now carries an estimated 1 fF of local wire, as a drawn node would. With 1 fF on the three nodes of the demux gate sense alone, the trim search deck that stopped at 6.051 us ran through. The nodes of the floating network (top plate, lsb, mid, the trim plates) get no such load, because they count against the 12 fF line of non-MIM capacitance. The benches keep `rshunt=1e12`, which adds 1 pA per volt on each node, and a 2 ns maximum step.
 
 ## Initial conditions behind cap_cmim
 
