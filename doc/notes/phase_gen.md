@@ -131,3 +131,30 @@ After the reset devices were resized, the whole-circuit decks stopped during pow
 ### A long-channel sense device
 
 To push gap_rst_smp_ns past 2 ns we gave the nMOS of `phase_sense_low` L = 1 um, for a lower threshold. At 1/1 um it no longer overpowered the 0.15 um pMOS, so the sense reported the sampling gate off while it was still on, cnv rose before the reset gates were off and smp never fell. Its 1 um² gate also slowed the rst ramp from 4.7 to 6.6 ns at tt. The change was taken out. Note that in a run by hand the failed measures kept their previous values and the bench still printed plausible gaps. Under `signoff` a failed measure that later lines use voids the run.
+
+## Slow convert edge, tried and not taken
+
+We tried a design that takes the four short gaps from one slow node. The last stage of cnv was made weak in both directions (a 0.15/2 um pMOS and a 0.15/6 um nMOS), so cnv ramps over about 9 ns, and dac_drivers sensed it at two levels: `early` near an nMOS threshold opened the lo switches and `late` near vdd less a pMOS threshold closed the hi switches. The off senses in phase_gen got a long weak device so they trip deeper on the rst and rstb ramps. Schematic, `benches/phase_gen.sp` run by hand:
+
+| Gap | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gap_rst_smp_ns | 2.54 | 2.37 | 3.54 |
+| gap_smp_cnv_ns | 6.97 | 8.51 | 6.43 |
+| gap_cnv_share_ns | 2.16 | 2.45 | 2.88 |
+| gap_hi_lo_ns | 2.73 | 2.05 | 4.00 |
+
+Every gap met 2 ns, but the 2.3 us bench rose from about 58 to 87 CPU s, because the gaps split the fast edges after the falling clock edge into four groups of 30 to 40 time points each. The long weak devices also kicked cnv to -0.40 V and 1.46 V at tt when cnvb switched. With a cycle already near 15 CPU s the whole-circuit benches would not fit in CI, so this design is not in the cells. The four gaps stay under 2 ns and stand in `signoff/pending`.
+
+## Top-plate residue attempts
+
+A scratch deck ran the whole circuit with code 0x00 and no channel selected, so the top plate floats from the end of reset while every bottom plate stays on vlo, and read V(top) - V(vlo) after reset. Residue in uV at tt, tap 0 / tap 8 / tap 15, schematic:
+
+| Attempt | Residue |
+|---|---|
+| 2 um top and 1 um lsb reset devices (as in the cells) | -160 / -195 / +316 |
+| vlo from a stiff source (check of the soft-vlo idea) | -143 / -71 / +385 |
+| 1. 1 um top and 0.5 um lsb devices | -97 / -66 / +197 |
+| 2. 0.5 um top and 0.3 um lsb devices | -51 / +5 / +134 |
+| 3. as 2, with a faster rstb pull-up | -77 / +8 / +119 |
+
+A soft vlo explains part of the mid-scale figure only. At the ends the sign follows the device that conducts last, so most of the residue is charge that it leaves near cut-off, and it scales with its size. The smaller devices do not finish the reset at ss_cold (the top plate is 33 uV short with 1 um and 517 uV short with 0.5 um), so the 2 um devices stay. All three attempts miss the 10 uV line. A smaller switch needs a stronger gate at ss_cold, which a pumped gate could give.
