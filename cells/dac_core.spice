@@ -23,9 +23,9 @@ XMground plate gate_ground vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.10
 XMtie plate gate_tie top vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; minimum, a static tie
 
 * LOCAL WIRE
-Cwire_trimb trimb vss 1f
-Cwire_gate_ground gate_ground vss 1f
-Cwire_gate_tie gate_tie vss 1f
+Cwire_trimb trimb vss 3f
+Cwire_gate_ground gate_ground vss 3f
+Cwire_gate_tie gate_tie vss 3f
 .ends dac_trim_bit
 
 .subckt dac_core vlo vhi hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 rst rstb rstd rstdb smp smpb trim0 trim1 trim2 trim3 trim4 
@@ -147,18 +147,18 @@ Xtrim4 top trimplate4 trim4 vpp vdd vss dac_trim_bit
 Cwire_top top vss 6f   ; includes the bridge bottom plate
 Cwire_lsb lsb vss 2f
 Cwire_mid mid vss 3f
-Cwire_smp_gate smp_gate vss 1f
+Cwire_smp_gate smp_gate vss 3f
 Cwire_vlo vlo vss 8f
 Cwire_vhi vhi vss 8f
 
 * LOCAL WIRE
-Cwire_smp_gateb smp_gateb vss 1f
-Cwire_plate0 plate0 vss 1f
-Cwire_plate1 plate1 vss 1f
-Cwire_plate2 plate2 vss 1f
-Cwire_plate3 plate3 vss 1f
-Cwire_plate4 plate4 vss 1f
-Cwire_plate5 plate5 vss 1f
-Cwire_plate6 plate6 vss 1f
-Cwire_plate7 plate7 vss 1f
+Cwire_smp_gateb smp_gateb vss 3f
+Cwire_plate0 plate0 vss 3f
+Cwire_plate1 plate1 vss 3f
+Cwire_plate2 plate2 vss 3f
+Cwire_plate3 plate3 vss 3f
+Cwire_plate4 plate4 vss 3f
+Cwire_plate5 plate5 vss 3f
+Cwire_plate6 plate6 vss 3f
+Cwire_plate7 plate7 vss 3f
 .ends dac_core

@@ -45,19 +45,19 @@ XMlo_p lo lob vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 
 * WIRE
 Cwire_latch latch vss 0.5f
-Cwire_keep keep vss 1f
+Cwire_keep keep vss 3f
 Cwire_hi hi vss 2f
 Cwire_lo lo vss 2f
 
 * LOCAL WIRE
-Cwire_bit_n bit_n vss 1f
-Cwire_go_n go_n vss 1f
-Cwire_go_stack go_stack vss 1f
-Cwire_go go vss 1f
-Cwire_lo_off lo_off vss 1f
-Cwire_hi_off hi_off vss 1f
-Cwire_hib_stack hib_stack vss 1f
-Cwire_lob_stack lob_stack vss 1f
+Cwire_bit_n bit_n vss 3f
+Cwire_go_n go_n vss 3f
+Cwire_go_stack go_stack vss 3f
+Cwire_go go vss 3f
+Cwire_lo_off lo_off vss 3f
+Cwire_hi_off hi_off vss 3f
+Cwire_hib_stack hib_stack vss 3f
+Cwire_lob_stack lob_stack vss 3f
 .ends driver_slice
 
 .subckt dac_drivers code0 code1 code2 code3 code4 code5 code6 code7 rst rstb cnv hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hib0 hib1 hib2 hib3 hib4 hib5 hib6 hib7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 vdd vss

@@ -26,8 +26,8 @@ XMpb vpp pumpa pumpb vpp sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u 
 XCs vpp vss cap_cmim w=36u l=36u   ; 1.95 pF, a level shifter edge moves vpp by about 2 mV
 
 * WIRE
-Cwire_clkb clkb vss 1f
-Cwire_clkd clkd vss 1f
+Cwire_clkb clkb vss 3f
+Cwire_clkd clkd vss 3f
 Cwire_phia phia vss 8f
 Cwire_phib phib vss 8f
 Cwire_pumpa pumpa vss 5f

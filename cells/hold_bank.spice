@@ -81,26 +81,26 @@ Cwire_hold hold vss 10f
 Cwire_gate gate vss 2f
 
 * LOCAL WIRE
-Cwire_latch latch vss 1f
-Cwire_selb selb vss 1f
-Cwire_sel sel vss 1f
-Cwire_off off vss 1f
-Cwire_offs offs vss 1f
-Cwire_on on vss 1f
-Cwire_ons ons vss 1f
-Cwire_tieb tieb vss 1f
-Cwire_ties ties vss 1f
-Cwire_tie tie vss 1f
-Cwire_sink sink vss 1f
-Cwire_sinks sinks vss 1f
-Cwire_en en vss 1f
-Cwire_enb enb vss 1f
-Cwire_tieh tieh vss 1f
-Cwire_tiehb tiehb vss 1f
-Cwire_tiemid tiemid vss 1f
-Cwire_gate_lv gate_lv vss 1f
-Cwire_gate_low gate_low vss 1f
-Cwire_busys busys vss 1f
+Cwire_latch latch vss 3f
+Cwire_selb selb vss 3f
+Cwire_sel sel vss 3f
+Cwire_off off vss 3f
+Cwire_offs offs vss 3f
+Cwire_on on vss 3f
+Cwire_ons ons vss 3f
+Cwire_tieb tieb vss 3f
+Cwire_ties ties vss 3f
+Cwire_tie tie vss 3f
+Cwire_sink sink vss 3f
+Cwire_sinks sinks vss 3f
+Cwire_en en vss 3f
+Cwire_enb enb vss 3f
+Cwire_tieh tieh vss 3f
+Cwire_tiehb tiehb vss 3f
+Cwire_tiemid tiemid vss 3f
+Cwire_gate_lv gate_lv vss 3f
+Cwire_gate_low gate_low vss 3f
+Cwire_busys busys vss 3f
 .ends hold_channel
 
 .subckt hold_bank mid ch_sel0 ch_sel1 ch_sel2 ch_sel3 rst rstb dmx dmxb dmx_off vpp out0 out1 out2 out3 vdd vss
@@ -141,17 +141,17 @@ XMoff_pd offcd busy3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=
 Cwire_mid mid vss 5f
 
 * LOCAL WIRE
-Cwire_armedb armedb vss 1f
-Cwire_armed armed vss 1f
-Cwire_armedbs armedbs vss 1f
-Cwire_armeds armeds vss 1f
-Cwire_postb postb vss 1f
-Cwire_posts posts vss 1f
-Cwire_busy0 busy0 vss 1f
-Cwire_busy1 busy1 vss 1f
-Cwire_busy2 busy2 vss 1f
-Cwire_busy3 busy3 vss 1f
-Cwire_offab offab vss 1f
-Cwire_offbc offbc vss 1f
-Cwire_offcd offcd vss 1f
+Cwire_armedb armedb vss 3f
+Cwire_armed armed vss 3f
+Cwire_armedbs armedbs vss 3f
+Cwire_armeds armeds vss 3f
+Cwire_postb postb vss 3f
+Cwire_posts posts vss 3f
+Cwire_busy0 busy0 vss 3f
+Cwire_busy1 busy1 vss 3f
+Cwire_busy2 busy2 vss 3f
+Cwire_busy3 busy3 vss 3f
+Cwire_offab offab vss 3f
+Cwire_offbc offbc vss 3f
+Cwire_offcd offcd vss 3f
 .ends hold_bank

@@ -11,7 +11,7 @@ XMpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.2
 XMpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * LOCAL WIRE
-Cwire_stack stack vss 1f
+Cwire_stack stack vss 3f
 .ends phase_nand2
 
 .subckt phase_nand3 a b c y vdd vss
@@ -23,8 +23,8 @@ XMpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.2
 XMpc y c vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * LOCAL WIRE
-Cwire_stack1 stack1 vss 1f
-Cwire_stack2 stack2 vss 1f
+Cwire_stack1 stack1 vss 3f
+Cwire_stack2 stack2 vss 3f
 .ends phase_nand3
 
 * OFF SENSE
@@ -101,23 +101,23 @@ Xdmx dmx_n dmx vdd vss phase_inv
 Xdmxb dmx dmxb vdd vss phase_inv
 
 * WIRE
-Cwire_ck ck vss 1f
+Cwire_ck ck vss 3f
 Cwire_clkb clkb vss 2f
-Cwire_rst_set_n rst_set_n vss 1f
-Cwire_convert convert vss 1f
+Cwire_rst_set_n rst_set_n vss 3f
+Cwire_convert convert vss 3f
 
 
 * LOCAL WIRE
-Cwire_rst_set rst_set vss 1f
-Cwire_rst_off_n rst_off_n vss 1f
-Cwire_share_n share_n vss 1f
-Cwire_smp_drop_n smp_drop_n vss 1f
-Cwire_smp_low smp_low vss 1f
-Cwire_smpb_high_n smpb_high_n vss 1f
-Cwire_smpb_high smpb_high vss 1f
-Cwire_smp_off_n smp_off_n vss 1f
-Cwire_cnv_seen_n cnv_seen_n vss 1f
-Cwire_share_1 share_1 vss 1f
-Cwire_share share vss 1f
-Cwire_dmx_n dmx_n vss 1f
+Cwire_rst_set rst_set vss 3f
+Cwire_rst_off_n rst_off_n vss 3f
+Cwire_share_n share_n vss 3f
+Cwire_smp_drop_n smp_drop_n vss 3f
+Cwire_smp_low smp_low vss 3f
+Cwire_smpb_high_n smpb_high_n vss 3f
+Cwire_smpb_high smpb_high vss 3f
+Cwire_smp_off_n smp_off_n vss 3f
+Cwire_cnv_seen_n cnv_seen_n vss 3f
+Cwire_share_1 share_1 vss 3f
+Cwire_share share vss 3f
+Cwire_dmx_n dmx_n vss 3f
 .ends phase_gen

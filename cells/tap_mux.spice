@@ -8,7 +8,7 @@ XMinv_n qb x vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 XMinv_p qb x vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMout_n q qb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; drives two switch gates
 XMout_p q qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Cwire_x x vss 1f   ; storage node
+Cwire_x x vss 3f   ; storage node
 .ends tap_latch
 
 * LOW TAPS, NMOS ONLY
@@ -19,8 +19,8 @@ XMlo tin on vlo vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMhi uin on vhi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * LOCAL WIRE
-Cwire_on on vss 1f
-Cwire_off off vss 1f
+Cwire_on on vss 3f
+Cwire_off off vss 3f
 .ends tap_slice_low
 
 * MIDDLE TAPS, TRANSMISSION GATES
@@ -33,8 +33,8 @@ XMhi_n uin on vhi vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMhi_p uin off vhi vdd sg13_lv_pmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * LOCAL WIRE
-Cwire_on on vss 1f
-Cwire_off off vss 1f
+Cwire_on on vss 3f
+Cwire_off off vss 3f
 .ends tap_slice_mid
 
 * HIGH TAPS, PMOS ONLY
@@ -44,8 +44,8 @@ XMlo tin off vlo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMhi uin off vhi vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LOCAL WIRE
-Cwire_off off vss 1f
-Cwire_on on vss 1f
+Cwire_off off vss 3f
+Cwire_on on vss 3f
 .ends tap_slice_high
 
 .subckt tap_mux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16
@@ -73,22 +73,22 @@ Cwire_vlo vlo vss 15f   ; bus past 16 slices
 Cwire_vhi vhi vss 15f
 
 * LOCAL WIRE
-Cwire_tap_sel0 tap_sel0 vss 1f
-Cwire_rst rst vss 1f
-Cwire_rstb rstb vss 1f
-Cwire_tap_sel1 tap_sel1 vss 1f
-Cwire_tap_sel2 tap_sel2 vss 1f
-Cwire_tap_sel3 tap_sel3 vss 1f
-Cwire_tap_sel4 tap_sel4 vss 1f
-Cwire_tap_sel5 tap_sel5 vss 1f
-Cwire_tap_sel6 tap_sel6 vss 1f
-Cwire_tap_sel7 tap_sel7 vss 1f
-Cwire_tap_sel8 tap_sel8 vss 1f
-Cwire_tap_sel9 tap_sel9 vss 1f
-Cwire_tap_sel10 tap_sel10 vss 1f
-Cwire_tap_sel11 tap_sel11 vss 1f
-Cwire_tap_sel12 tap_sel12 vss 1f
-Cwire_tap_sel13 tap_sel13 vss 1f
-Cwire_tap_sel14 tap_sel14 vss 1f
-Cwire_tap_sel15 tap_sel15 vss 1f
+Cwire_tap_sel0 tap_sel0 vss 3f
+Cwire_rst rst vss 3f
+Cwire_rstb rstb vss 3f
+Cwire_tap_sel1 tap_sel1 vss 3f
+Cwire_tap_sel2 tap_sel2 vss 3f
+Cwire_tap_sel3 tap_sel3 vss 3f
+Cwire_tap_sel4 tap_sel4 vss 3f
+Cwire_tap_sel5 tap_sel5 vss 3f
+Cwire_tap_sel6 tap_sel6 vss 3f
+Cwire_tap_sel7 tap_sel7 vss 3f
+Cwire_tap_sel8 tap_sel8 vss 3f
+Cwire_tap_sel9 tap_sel9 vss 3f
+Cwire_tap_sel10 tap_sel10 vss 3f
+Cwire_tap_sel11 tap_sel11 vss 3f
+Cwire_tap_sel12 tap_sel12 vss 3f
+Cwire_tap_sel13 tap_sel13 vss 3f
+Cwire_tap_sel14 tap_sel14 vss 3f
+Cwire_tap_sel15 tap_sel15 vss 3f
 .ends tap_mux

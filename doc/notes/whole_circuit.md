@@ -31,7 +31,7 @@ We saved every node over the last few hundred nanoseconds of four such stops and
 
 No node was outside the rails by more than the 0.2 V that stacked internal nodes reach. Each stop came where a slow ramp drove a high-gain stage through its threshold into a node that carried nothing but the gates and junctions of minimum devices, a femtofarad or less. Such a node gives Newton almost no capacitance to hold it, and one solve ran away to NaN. `rshunt=1e12` and `gmin=1e-10` did not move the stop, while a smaller maximum step (2 or 1 ns) moved some stops and removed others, which is why the stops looked like round-off.
 
-The cause is in the netlists, which had no wire load on most internal logic nodes. Every internal node of phase_gen, dac_drivers, hold_bank, tap_mux, gate_pump and the level shifters of dac_core now carries an estimated 1 fF of local wire, as a drawn node would. With 1 fF on the three nodes of the demux gate sense alone, the trim search deck that stopped at 6.051 us ran through. The nodes of the floating network (top plate, lsb, mid, the trim plates) get no such load, because they count against the 12 fF line of non-MIM capacitance. The benches keep `rshunt=1e12`, which adds 1 pA per volt on each node, and a 2 ns maximum step.
+The cause is in the netlists, which had no wire load on most internal logic nodes. Every internal node of phase_gen, dac_drivers, hold_bank, tap_mux, gate_pump and the level shifters of dac_core now carries an estimated 3 fF of local wire, as a drawn node with a few um of metal would. With 1 fF on the three nodes of the demux gate sense alone, the trim search deck that stopped at 6.051 us ran through. With 1 fF on every node, another trim deck still stopped at 4.259 us while the hv level shifter of the gate tie flipped on the slow rst ramp. The same deck ran through with 2 fF and with 3 fF on every node, and with 3 fF it ran about 15% faster than with 2 fF, because the slower internal edges need fewer time points. The nodes of the floating network (top plate, lsb, mid, the trim plates) get no such load, because they count against the 12 fF line of non-MIM capacitance. The benches keep `rshunt=1e12`, which adds 1 pA per volt on each node, and a 2 ns maximum step.
 
 ## Initial conditions behind cap_cmim
 
