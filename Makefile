@@ -21,7 +21,7 @@ test: setup
 
 # main job: the whole circuit with its sequencer at one corner
 function: setup
-	signoff sim $(SIGNOFF_CONFIG) function --corner $(CORNER)
+	signoff sim benches/design.toml function --corner $(CORNER)
 
 # any bench at one corner, e.g. make bench BENCH=settle CORNER=ss_cold
 bench: setup
