@@ -89,12 +89,13 @@ make function     # the whole circuit with its sequencer at tt (CORNER=ss_cold o
 make test         # unit tests of the sequencer and of the measurement code
 ```
 
-`make bench BENCH=settle CORNER=tt` runs any one bench at one corner, and `make signoff` runs the
-whole sign-off. `make switch-table` prints the switch device table behind the switch choices
-(`doc/notes/switch_devices.md`). Two design-time benches live in `benches/design.toml` and do not
-run in CI: `make trim` runs the span trim search at tt, and `make solver-check` compares the solver
-setting of every transient bench with a converged reference at every corner
-(`doc/notes/solver.md`).
+`make bench BENCH=settle CORNER=tt` runs any bench of the sign-off configuration at one corner,
+and `make signoff` runs the whole sign-off. The function bench, the span trim search and the
+solver check live in `benches/design.toml` and do not run in CI: `make function` runs the function
+bench, `make trim` the trim search at tt, and `make solver-check` compares the solver setting of
+every transient bench with a converged reference at every corner (`doc/notes/solver.md`).
+`make switch-table` prints the switch device table behind the switch choices
+(`doc/notes/switch_devices.md`).
 
 ## Sign-off
 
