@@ -23,7 +23,7 @@ def probes():
             f"meas tran vdd_end find v(vdd) at={READ_NS}n",
             f"meas tran vpp_low min v(xdut.vpp) from=2u to={READ_NS}n",
             f"meas tran share_start when v(xdut.dmx)=0.6 rise=1 td={SHARE_CYCLE_NS}n",
-            f"meas tran share_stop when v(xdut.dmx)=0.6 fall=1 td={SHARE_CYCLE_NS}n",
+            "meas tran share_stop when v(xdut.dmx)=0.6 fall=1 td=$&share_start",
             "meas tran hold_start find v(out0) at=$&share_start",
             "meas tran hold_stop find v(out0) at=$&share_stop",
             f"let hold_target = hold_start + {SETTLED_SHARE:.6f} * (hold_stop - hold_start)",

@@ -57,3 +57,11 @@ def test_figures_missing_or_garbled_fails():
         startup_bench.figures(log(2.16, 1.08).replace("raw vdd_end 1.08", "raw vdd_end nan"))
     with pytest.raises(measure.MeasureError):
         startup_bench.figures(log(2.16, 0.0))
+
+
+def test_share_end_is_searched_after_its_start():
+    # The clock edge that opens the sampling cycle also ends the share before it, so the
+    # fall of dmx must be searched from the rise, not from the cycle start.
+    lines = startup_bench.probes()
+    stop = [line for line in lines if line.startswith("meas tran share_stop")][0]
+    assert stop.endswith("td=$&share_start")

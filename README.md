@@ -24,33 +24,34 @@ sequencer gives a written channel a 64-cycle burst and refreshes every channel e
 
 ## Results
 
-Every figure below comes from the transistor schematic of every block (no layout is drawn yet)
-with the sequencer RTL in co-simulation, run by `signoff run signoff/toboggan_bias.toml` in CI.
-No figure comes from the model, which is not built yet. The static row asks for the extracted DAC
-core, and it runs on the schematic until the core is drawn.
+Every figure below comes from the transistor schematic of every block (no layout is drawn yet),
+run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit aeb0b40 on a clean clone,
+unless the Run column says otherwise. No figure comes from the model, which is not built yet.
+Figures marked CI_PENDING are filled from that run.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| function.error_uv (function_typical) | at most 490 uV | 829 uV, missed | tt | schematic with sequencer RTL | CI sign-off run of commit eb46b45, whose cells and these benches are unchanged since |
-| function.error_uv (function_corners) | at most 490 uV | not measured: transient stopped | ss_cold, ff_hot | schematic | same run |
-| function.latch_margin_ns | | 10 ns | tt | schematic | same run |
-| settle.error_uv | at most 120 uV | 1 uV (the raw values carry 1 uV of resolution) | tt | schematic | same run |
-| droop.droop_8us_uv | at most 250 uV | 13 uV | ff_hot | schematic | same run |
-| droop.droop_32us_uv (stretch) | at most 250 uV | 53 uV | ff_hot | schematic | same run |
-| droop.leak_pa | | 7 pA | ff_hot | schematic | same run |
-| power.analog_uw | at most 15 uW | 7.11 uW (vdd 2.02, vref 5.09) | tt | schematic | same run |
-| noise.held_uv | at most 50 uV | 97, 92 and 113 uV, missed | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | same run |
-| static.error_uv | at most 490 uV | not measured: transient stopped | every corner | schematic | `signoff sim` of the static bench on the committed tree, 04:20 to 04:30 |
-| linearity.dnl_lsb | within 0.9 LSB | not built | | model | |
-| static.model_error_lsb | at most 0.5 LSB | not built | | model | |
+| noise.held_uv | at most 50 uV | 33.9, 32.2 and 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, aeb0b40 |
+| power.analog_uw | at most 15 uW | 8.0 uW (vdd 2.9, vref 5.1), met | tt | schematic | CI, aeb0b40 |
+| startup.vpp_ratio | at least 1.8 | 1.87 at ss_cold (vpp 2.02 V), but the bench printed no figure (see below) | ss_cold | schematic | CI, aeb0b40, raw values |
+| static.error_uv | at most 490 uV | 384 uV at tt, 1389 uV at ff_hot, not measured at ss_cold (run stopped) | every corner | schematic | CI, aeb0b40 |
+| settle.error_uv | at most 120 uV | not measured: run stopped at 9.76 us | tt | schematic | CI, aeb0b40 |
+| function.error_uv | at most 490 uV | not run in CI (about 90 minutes a deck on a full machine) | | schematic | |
+| linearity.dnl_lsb, static.model_error_lsb | | not built | | model | |
 | logic, reset, flow rows | | not built | | | |
 
-The droop figures come from a run whose channel 0 started at 0 V instead of near full scale (see
-`signoff/pending`), so the high case was measured below full scale. The noise figure is an estimate
-from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+CI_PENDING
 
-The span trim code is 5, found at tt by the trim search bench (`make trim`) and held at every
-corner (`benches/trim_code.inc`).
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The start-up bench read vpp but stopped on its share time
+constant, because it searched the end of share from the start of the cycle, which is the end of
+the share before it. That search is fixed after the run and has not run again. The static decks
+start from the nominal code voltage and had not settled in their four periods (73 and 178 uV of
+drift over the last period at tt and ff_hot).
+
+The span trim code is still 5. The trim search was run again on the new cells at tt but stopped at
+its 20 minute limit on a full machine before it printed a code, so the search of these cells is
+not done (`make trim`, now with a 60 minute limit).
 
 ## Pins
 

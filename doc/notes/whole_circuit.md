@@ -14,7 +14,7 @@ The whole circuit has no DC operating point that ngspice finds (latches and the 
 
 ## Run time
 
-The whole circuit holds about 600 PSP transistors. One 500 ns cycle costs 9 to 12 CPU seconds at reltol=1e-4 with gear integration, and phase_gen alone accounts for about half of the Newton iterations, because every phase edge comes from an RC or current-limited delay. Trapezoidal integration stopped with 'timestep too small' within a few microseconds. Looser tolerances were tried on a 40-cycle convergence run in segment 7: trtol=50 or reltol=1e-3 cut the time by 2.5 times but moved the settled hold voltage by about 90 uV against reltol=1e-4, so the benches keep reltol=1e-4 and gear.
+The whole circuit holds about 700 PSP transistors and 2700 equations, and the device evaluation takes about 90% of the run. A steady 500 ns cycle has 400 to 550 time points, most of them in the 10 to 30 ns after each clock edge, where the phases follow one another, and about 2000 to 2300 Newton iterations. Alone on the machine a cycle costs 10 to 15 CPU s. In the CI run of commit aeb0b40, with eight to eleven decks at once on the 8 logical cores, the power deck took 2636 CPU s for 48 cycles and the static decks 6619 to 6906 CPU s for 2 x 64 cycles, about 52 to 55 CPU s a cycle, so a full machine gives less than half of the throughput that its core count suggests. Against the 4 CPU s a cycle of the plan this is three to four times too slow, and the function bench (two decks of 192 cycles) does not fit in CI; it runs by `make function`.
 
 ## Runs that stop with 'timestep too small'
 
@@ -35,7 +35,7 @@ The cause is in the netlists, which had no wire load on most internal logic node
 
 ## Initial conditions behind cap_cmim
 
-The kit's cap_cmim is a subcircuit with 55 mohm in series with the capacitor. An `.ic` on the hold node alone is undone at the first time step, because the inner node of the capacitor starts at 0 V and the resistor pulls the outer node to it. The first static runs started their holds at 0 V instead of near their codes, had not converged after six refresh periods, and read -4 to -8 mV with a drift of 5 to 9 mV over the last period. The round-robin decks now set the inner node too (`v(xdut.xhold.xch0.xcap.1)` and the load capacitor's). The droop bench has the same flaw: its channel 0 starts at 0 V and reaches only part of full scale in its 16 refresh cycles before the droop is measured, so its high case reads less leakage than a full-scale channel would. Its `.ic` is fixed in the same way in the next change.
+The kit's cap_cmim is a subcircuit with 55 mohm in series with the capacitor. An `.ic` on the hold node alone is undone at the first time step, because the inner node of the capacitor starts at 0 V and the resistor pulls the outer node to it. The first static runs started their holds at 0 V instead of near their codes, had not converged after six refresh periods, and read -4 to -8 mV with a drift of 5 to 9 mV over the last period. The round-robin decks now set the inner node too (`v(xdut.xhold.xch0.xcap.1)` and the load capacitor's). The droop bench had the same flaw: its channel 0 started at 0 V and reaches only part of full scale in its 16 refresh cycles before the droop is measured, so its high case read less leakage than a full-scale channel would. Its `.ic` now sets the inner nodes too.
 
 ## Function row missed at tt
 

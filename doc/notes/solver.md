@@ -1,0 +1,15 @@
+# Solver setting
+
+Every transient bench uses one setting: gear integration, reltol 1e-4, the default trtol, `rshunt=1e12` and a 2 ns maximum step (`tran 10n STOP 0 2n uic`). The options sit in `[spice]` of `signoff/toboggan_bias.toml` and `benches/design.toml`, which a unit test holds equal, and the step in `scripts/wholecircuit.py` (`MAX_STEP_NS`) and in the plain decks.
+
+## Why these values
+
+- A 5 ns maximum step let several whole-circuit decks stop with 'timestep too small' (start-up at ss_cold at 5.57 us, the charge deck at mid-scale at tt at 4.55 us). The same decks ran through at 2 ns. The stops themselves came from logic nodes without wire load (`doc/notes/whole_circuit.md`), which now carry 3 fF each.
+- `rshunt=1e12` gives every node 1 pA per volt to ground. On a 4.2 pF hold at 1 V that is 1.9 uV in 8 us, and on the floating network about 0.1 uV of fixed-point error, both small against the droop and leakage lines. It did not by itself cure any stop.
+- Looser settings were measured on the first cut: trtol 3 moved held values by +32 uV and trtol 10 by +110 uV, and reltol 1e-3 by about 90 uV, so none of them is used.
+
+## Qualification
+
+`make solver-check` runs `scripts/solver_check.py` at tt, ss_cold and ff_hot: a round-robin deck with codes 0x0FF, 0x7FF, 0x800 and 0xFA0 started near their codes, 16 cycles, once at the setting above and once at the reference (trtol 1, reltol 1e-5, a 1 ns maximum step), and it fails when any held value, averaged over the last 4 us, differs by more than 20 uV.
+
+The qualification has not been completed on the present cells. The run at tt was started, and its setting deck finished (held values 61.975, 497.867, 497.312 and 972.330 mV), but the reference deck, at about three times the cost, was stopped halfway to free the machine for the CI run. ss_cold and ff_hot were not run. Until it is run, the 20 uV line for simulation accuracy is not shown, and the item stands in `signoff/pending`.
