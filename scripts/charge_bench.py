@@ -29,18 +29,21 @@ LSB_WEIGHT = (16 / 15) / (16 + 16 / 15)
 # Each MOSFET with a drain or source on one of these nodes gets a 0 V source in series
 # with that terminal. Side nodes are the top plate, lsb and mid.
 PROBED = {"dac_core": {"top": "side", "lsb": "lsb", "mid": "side"},
+          "dac_trim_bit": {"top": "side"},
           "hold_channel": {"mid": "side", "hold": "hold"}}
 GROUPS = [("reset", re.compile(r"^xmrst_")), ("lsb_reset", re.compile(r"^xmrlsb_")),
-          ("trim", re.compile(r"^xmtrim")), ("sampling", re.compile(r"^xmsmp_")),
+          ("trim", re.compile(r"^xm(trim|tie$|ground$)")), ("sampling", re.compile(r"^xmsmp(_|$)")),
           ("demux", re.compile(r"^xmdemux$")), ("tie", re.compile(r"^xmt(ie|l)_")), ("hold_other", re.compile(r"^xm"))]
-INSTANCE = {"dac_core": "xdut.xcore", "hold_channel": "xdut.xhold.xch0"}
+INSTANCES = {"dac_core": ["xdut.xcore"], "hold_channel": ["xdut.xhold.xch0"],
+             "dac_trim_bit": [f"xdut.xcore.xtrim{bit}" for bit in range(5)]}
 GATE_NODE = "xdut.xhold.xch0.gate"
 
 
 class Probe:
-    def __init__(self, cell, device, terminal, node, kind, group):
+    def __init__(self, cell, device, terminal, node, kind, group, instance, copy=""):
         self.cell, self.device, self.terminal, self.node, self.kind, self.group = \
             cell, device, terminal, node, kind, group
+        self.instance, self.copy = instance, copy
 
     @property
     def source(self):
@@ -48,11 +51,11 @@ class Probe:
 
     @property
     def vector(self):
-        return f"i(v.{INSTANCE[self.cell]}.{self.source})"
+        return f"i(v.{self.instance}.{self.source})"
 
     @property
     def name(self):
-        return f"{self.device}_{self.terminal}"
+        return f"{self.device}_{self.terminal}{self.copy}"
 
 
 def group_of(device):
@@ -79,10 +82,13 @@ def insert_probes(text):
                 kind = nodes.get(lower[index])
                 if kind is None:
                     continue
-                probe = Probe(cell, device, terminal, lower[index], kind, group_of(device))
-                out.append(f"{probe.source} {lower[index]} {lower[index]}_{probe.name} 0")
-                words[index] = f"{lower[index]}_{probe.name}"
-                probes.append(probe)
+                instances = INSTANCES[cell]
+                for number, instance in enumerate(instances):
+                    copy = f"_{number}" if len(instances) > 1 else ""
+                    probes.append(Probe(cell, device, terminal, lower[index], kind, group_of(device), instance, copy))
+                inner = f"{lower[index]}_{device}_{terminal}"
+                out.append(f"vq_{device}_{terminal} {lower[index]} {inner} 0")
+                words[index] = inner
         out.append(" ".join(words) if words else line)
     for cell in PROBED:
         if not any(probe.cell == cell for probe in probes):

@@ -14,6 +14,10 @@ XMrst_n vlo rst top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XMsmp_n top smp mid vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCunit top plate cap_cmim w=6.4u l=6.4u
 .ends dac_core
+.subckt dac_trim_bit top plate trim vpp vdd vss
+XMground plate gate_ground vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMtie plate gate_tie top vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends dac_trim_bit
 .subckt hold_channel mid gate hold vss
 XMdemux mid gate hold vss sg13_hv_nmos w=0.7u l=0.45u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XMother gate en vpp vpp sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -30,7 +34,12 @@ def probes_of(text=NETLIST):
 def test_probes_sit_in_series_with_network_terminals():
     text, probes = probes_of()
     names = sorted(probe.name for probe in probes)
-    assert names == ["xmdemux_d", "xmdemux_s", "xmrlsb_n_s", "xmrst_n_s", "xmsmp_n_d", "xmsmp_n_s"]
+    assert names == ["xmdemux_d", "xmdemux_s", "xmrlsb_n_s", "xmrst_n_s", "xmsmp_n_d", "xmsmp_n_s",
+                     "xmtie_s_0", "xmtie_s_1", "xmtie_s_2", "xmtie_s_3", "xmtie_s_4"]
+    assert "XMtie plate gate_tie top_xmtie_s vss" in text and "XMground plate gate_ground vss vss" in text
+    trim = [probe for probe in probes if probe.device == "xmtie"]
+    assert {probe.group for probe in trim} == {"trim"}
+    assert trim[3].vector == "i(v.xdut.xcore.xtrim3.vq_xmtie_s)"
     assert "vq_xmrst_n_s top top_xmrst_n_s 0" in text
     assert "XMrst_n vlo rst top_xmrst_n_s vss" in text
     assert "XMdemux mid_xmdemux_d gate hold_xmdemux_s vss" in text
@@ -48,6 +57,8 @@ def test_netlist_without_demux_fails():
         probes_of(NETLIST.replace("XMdemux", "XMswitch"))
     with pytest.raises(measure.MeasureError):
         probes_of(NETLIST.split(".subckt hold_channel")[0])
+    with pytest.raises(measure.MeasureError):
+        probes_of(NETLIST.replace("dac_trim_bit", "other_bit"))
 
 
 # WEIGHTS
@@ -162,3 +173,9 @@ def test_level_with_stale_hold_time_fails():
     text = level_log(probes, [1e-7 * k for k in range(1, 7)], [0.5, 0.5, 0.5], (4.51e-6, 4.51e-6, 5.51e-6))
     with pytest.raises(measure.MeasureError):
         charge_bench.level_figures(text, probes, 0x7FF)
+
+
+def test_single_sampling_device_and_trim_slice_devices_are_grouped():
+    assert charge_bench.group_of("xmsmp") == "sampling"
+    assert charge_bench.group_of("xmtie") == "trim"
+    assert charge_bench.group_of("xmtie_n") == "tie"
