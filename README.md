@@ -26,8 +26,9 @@ sequencer gives a written channel a 64-cycle burst and refreshes every channel e
 
 Every figure below comes from the transistor schematic of every block (no layout is drawn yet),
 run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit aeb0b40 on a clean clone,
-unless the Run column says otherwise. No figure comes from the model, which is not built yet.
-Figures marked CI_PENDING are filled from that run.
+unless the Run column says otherwise. That run had not finished when these figures were read, so
+the table holds only the benches that had ended. No figure comes from the model, which is not built
+yet.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -39,8 +40,9 @@ Figures marked CI_PENDING are filled from that run.
 | function.error_uv | at most 490 uV | not run in CI (about 90 minutes a deck on a full machine) | | schematic | |
 | linearity.dnl_lsb, static.model_error_lsb | | not built | | model | |
 | logic, reset, flow rows | | not built | | | |
-
-CI_PENDING
+| charge.error_uv (no row) | | +151, +249 and +341 uV at 0x0FF, 0x7FF and 0xF00 | tt | schematic | `signoff sim ... charge --corner tt` by hand on commit 08cfa65, 17:35 UTC |
+| charge.charge_net_fc (no row) | 0.1 fC line of the plan | -0.98, -1.01 and +0.63 fC a cycle, missed | tt | schematic | same run |
+| charge.cpu_s_per_cycle | 4 s line of the plan | 23.5 CPU s, with the CI run sharing the machine | tt | schematic | same run |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in a transient. The start-up bench read vpp but stopped on its share time
@@ -109,14 +111,19 @@ is not met yet, and every part of the specification that is not built yet, stand
 `signoff/pending` with its reason. CI (`.ci/run`) runs the tests and the whole sign-off and prints
 that list.
 
-The last full CI run, on commit eb46b45, ended `SIGNOFF FAIL`: function_typical was missed and
-the planted fault's run stopped, and neither was in `signoff/pending` then. The pending list was
-written from that run afterwards, and the whole CI has not run again since, so the verdict of the
-current tree (expected `SIGNOFF OPEN`, not signed off) is not shown yet.
+The last full CI run was started on commit aeb0b40, on a clean clone with an empty HOME, at
+16:26 UTC. It had not finished when this session ended: at 17:52 UTC the droop deck was still
+running after 86 minutes, and the charge, phase_gen and leakage benches and the planted fault had
+not started, so the run printed no verdict and no verdict of the current tree is shown. Of the
+benches that had ended, settle (tt), static (ss_cold) and start-up (tt) stopped with 'timestep too
+small', and start-up at ss_cold and ff_hot stopped on its share measure; each stands in
+`signoff/pending`. The commits after aeb0b40 (the start-up share search, the charge bench probes,
+the pending list and these notes) have not run in CI.
 
-CI time is long. In its first run on 8 cores the sign-off spent 66 minutes on the benches (the
-function bench alone took 3940 CPU seconds at tt) and 7 minutes on the planted fault, against an aim
-of 30 minutes. Each bench prints its own CPU seconds as `cpu_s`.
+CI is far over its aim of 30 minutes. A whole-circuit cycle costs 10 to 15 CPU s alone and about
+50 CPU s with the machine full (`doc/notes/whole_circuit.md`), so the function bench runs outside
+CI and the droop deck (144 cycles at ff_hot) alone takes over an hour. Each bench prints its own
+CPU seconds as `cpu_s`.
 
 ## Documents
 
