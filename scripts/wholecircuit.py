@@ -94,6 +94,24 @@ def slot_pwl(levels):
     return "PWL(" + " ".join(points) + ") r=0"
 
 
+def dut_lines(trim):
+    """Trim pins, the whole circuit, its output loads and the unloaded reference ladder."""
+    lines = []
+    for bit in range(5):
+        lines.append(f"Vtrim{bit} trim{bit}_s 0 {{vdd*{(trim >> bit) & 1}}}")
+        lines.append(f"Rtrim{bit} trim{bit}_s trim{bit} 10k")
+        lines.append(f"Ctrim{bit} trim{bit} 0 100f")
+    ports = ("vdd 0 vref clk " + " ".join(f"code{b}" for b in range(8)) + " "
+             + " ".join(f"tap_sel{t}" for t in range(16)) + " " + " ".join(f"ch_sel{c}" for c in range(4))
+             + " " + " ".join(f"trim{b}" for b in range(5)) + " out0 out1 out2 out3")
+    lines.append(f"Xdut {ports} toboggan_bias")
+    for channel in range(4):
+        lines.append(f"XCload{channel} out{channel} 0 cap_cmim w=11.5u l=11.5u")
+    lines.append("Xreference vref 0 " + " ".join(f"r{k}" for k in range(1, 16)) + " "
+                 + " ".join(f"ru{k}" for k in range(1, 16)) + " ladder")
+    return lines
+
+
 def circuit_lines(title, codes, trim, header, netlist, supply_ramp=True):
     """Sources, the whole circuit, output loads and the reference ladder, selects in the round robin."""
     if not codes or len(codes) > 4 or any(not 0 <= code <= 4095 for code in codes):
@@ -120,18 +138,7 @@ def circuit_lines(title, codes, trim, header, netlist, supply_ramp=True):
             lines.append(f"V{net} {net}_s 0 {slot_pwl(levels)}")
         lines.append(f"R{net} {net}_s {net} 1k")
         lines.append(f"C{net} {net} 0 20f")
-    for bit in range(5):
-        lines.append(f"Vtrim{bit} trim{bit}_s 0 {{vdd*{(trim >> bit) & 1}}}")
-        lines.append(f"Rtrim{bit} trim{bit}_s trim{bit} 10k")
-        lines.append(f"Ctrim{bit} trim{bit} 0 100f")
-    ports = ("vdd 0 vref clk " + " ".join(f"code{b}" for b in range(8)) + " "
-             + " ".join(f"tap_sel{t}" for t in range(16)) + " " + " ".join(f"ch_sel{c}" for c in range(4))
-             + " " + " ".join(f"trim{b}" for b in range(5)) + " out0 out1 out2 out3")
-    lines.append(f"Xdut {ports} toboggan_bias")
-    for channel in range(4):
-        lines.append(f"XCload{channel} out{channel} 0 cap_cmim w=11.5u l=11.5u")
-    lines.append("Xreference vref 0 " + " ".join(f"r{k}" for k in range(1, 16)) + " "
-                 + " ".join(f"ru{k}" for k in range(1, 16)) + " ladder")
+    lines += dut_lines(trim)
     return lines
 
 
@@ -228,18 +235,7 @@ def sequencer_deck(title, writes, trim, header, netlist, stop_ns, window_ns):
         lines.append(f"V{net} {net}_s 0 {write_pwl(levels) if any(levels) else 0}")
         lines.append(f"R{net} {net}_s {net} 1k")
     lines.append(cosim)
-    for bit in range(5):
-        lines.append(f"Vtrim{bit} trim{bit}_s 0 {{vdd*{(trim >> bit) & 1}}}")
-        lines.append(f"Rtrim{bit} trim{bit}_s trim{bit} 10k")
-        lines.append(f"Ctrim{bit} trim{bit} 0 100f")
-    ports = ("vdd 0 vref clk " + " ".join(f"code{b}" for b in range(8)) + " "
-             + " ".join(f"tap_sel{t}" for t in range(16)) + " " + " ".join(f"ch_sel{c}" for c in range(4))
-             + " " + " ".join(f"trim{b}" for b in range(5)) + " out0 out1 out2 out3")
-    lines.append(f"Xdut {ports} toboggan_bias")
-    for channel in range(4):
-        lines.append(f"XCload{channel} out{channel} 0 cap_cmim w=11.5u l=11.5u")
-    lines.append("Xreference vref 0 " + " ".join(f"r{k}" for k in range(1, 16)) + " "
-                 + " ".join(f"ru{k}" for k in range(1, 16)) + " ladder")
+    lines += dut_lines(trim)
     window = f"from={stop_ns - window_ns}n to={stop_ns}n"
     outputs = " ".join(f"out{channel}" for channel, _ in writes)
     lines += [".control", f"save {outputs} xdut.dmx xdut.rst " + " ".join(f"r{k}" for k in range(1, 16))
