@@ -6,7 +6,6 @@
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 
 .include ../cells/ladder.spice
 .include ../cells/tap_mux.spice

@@ -250,7 +250,7 @@ def main():
         with open(probed_path, "w") as handle:
             handle.write(probed)
         decks = {level: deck(level, code, trim, header, probed_path, probes, vdd) for level, code in LEVELS.items()}
-        logs = wholecircuit.run_decks(decks, folder, at_once=2)
+        logs = wholecircuit.run_decks(decks, folder, at_once=len(decks))
         results = {level: level_figures(logs[level], probes, code) for level, code in LEVELS.items()}
         cpu = sum(measure.cpu_seconds(text) for text in logs.values())
     except (wholecircuit.DeckError, measure.MeasureError, OSError) as error:

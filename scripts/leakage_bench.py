@@ -17,7 +17,7 @@ BOOST = 0.06
 REFERENCE = 1.0
 SETTLED_SHARE = 0.9375   # top plate and lsb at fine code 255, as a fraction of the segment
 LEVELS = {"low": 0, "mid": 8, "high": 15}
-FREQUENCIES = (1e4, 1e5)
+FREQUENCIES = (1e5, 1e6)
 UNIT_SIDE, BRIDGE_SIDE, TRIM_SIDE = 6.40, 6.61, 1.24
 
 

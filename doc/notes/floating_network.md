@@ -42,7 +42,7 @@ The deck holds the share state at fine code 255, with every bottom plate on vhi,
 | mid | 8 | 0.498 | 0.564 | 0.560 |
 | high | 15 | 0.934 | 1.000 | 0.996 |
 
-With the demux open, the same deck reads C_T from Im(Z) at 10 kHz (100 kHz must agree within 1%) and the unit, bridge and trim cap_cmim from isolated probes. C_MIM is the array seen at the top plate with the LSB array behind the bridge. The rest of C_T is non-MIM. `gain_drift_pct` is the drift that the non-MIM share gives when the MIM moves as the unit probe does.
+With the demux open, the same deck reads C_T from Im(Z) at 100 kHz (1 MHz must agree within 1%) and the unit, bridge and trim cap_cmim from isolated probes. C_MIM is the array seen at the top plate with the LSB array behind the bridge. The rest of C_T is non-MIM. `gain_drift_pct` is the drift that the non-MIM share gives when the MIM moves as the unit probe does.
 
 ## Leakage
 
@@ -91,11 +91,12 @@ The first cut carried about 65 fF and drifted +0.57% and −0.77%. To split the 
 
 - The first capacitance probe let the network float on 1 Tohm. At ff_hot the top plate settled where its leakage balanced (0.43 V instead of 0.996 V at the high level), and the low level read 44.8 fF of non-MIM capacitance instead of 38.8 fF. The network is now held through 100 MH, which is a short at DC and open at the probe frequencies.
 - The level-shifter latches made the operating point fall back to a transient one. Every latch node now gets a `.nodeset` from its input, and the operating point converges by gmin stepping at every corner.
+- At ff_hot and the low level the off switches' conductance moved Im(Z) at 10 kHz by 1.7% against 100 kHz, so the bench stopped on its own flatness check. It now reads at 100 kHz and 1 MHz. The tt figures did not move (47.96 fF of non-MIM capacitance at mid-scale either way).
 - In the first hand-run τ deck the hold_bank select latches were closed (rst low) at the operating point, which left them in an arbitrary state, and the top plate shared with every hold node. A static bench must keep those latches open.
 
 ## Open
 
-- The total at ff_hot and the low level is 243 pA against 50 pA. It comes from the lv top-plate and lsb reset switches, with 62 mV across them at 70 C.
-- The non-MIM capacitance is 35 to 39 fF against 12 fF, and the gain drift with the trim held is 208 to 335 uV at fine code 255 against 75 uV. The wire estimates alone are 14 fF.
+- The total at ff_hot and the low level is 712.5 pA against 50 pA (`signoff sim ... leakage`, cells of 27f76fd, schematic), from the lv top-plate and lsb reset switches. At tt and ss_cold the worst totals are 42.8 and 35.3 pA.
+- The non-MIM capacitance is 33 to 48 fF against 12 fF at every corner (same runs). The wire estimates alone are 14 fF.
 - `vpp` at ss_cold falls about 40 mV with the new level shifters, to 2.05 to 2.07 V after 12 us, below the 2.1 V that the share τ at the top code assumes. The start-up row has not been run with this load.
 - The function, static, settle, droop and power rows have not been run with these switches.

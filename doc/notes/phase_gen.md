@@ -40,22 +40,22 @@ Every gap is taken between 50% crossings of the switch gates (0.5·vdd, also for
 | gap_hi_lo_ns | break-before-make between the lo and hi gates of bits 0 and 7, both convert edges |
 | rst_ramp_ns | rst from 80% to 20% at the end of reset |
 
-Schematic, `benches/phase_gen.sp` run by hand with the kit's corner libraries. `signoff sim signoff/toboggan_bias.toml phase_gen --corner tt` gave the same gaps and power (61.7 CPU s).
+Schematic, `signoff sim signoff/toboggan_bias.toml phase_gen --corner C` on the cells of commit 27f76fd, with the bench's own `.temp` taken out (see below). The machine ran five other simulations at the same time, so the CPU seconds are high.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gap_dmx_rst_ns | 4.19 | 9.24 | 2.55 |
-| latch_margin_ns | 4.19 | 9.24 | 2.55 |
-| gap_dmx_plate_ns | 4.41 | 9.68 | 2.70 |
-| gap_rst_smp_ns | 1.40 | 1.93 | 1.53 |
-| gap_rst_dummy_ns | 1.23 | 1.65 | 1.42 |
-| gap_smp_cnv_ns | 0.35 | 0.60 | 0.25 |
-| gap_cnv_share_ns | 0.26 | 0.45 | 0.18 |
-| gap_hi_lo_ns | 0.13 | 0.22 | 0.09 |
-| rst_ramp_ns | 4.72 | 5.23 | 5.03 |
-| cpu_s (2.3 us) | 67.8 | 68.6 | 62.5 |
+| gap_dmx_rst_ns | 22.10 | 26.44 | 22.86 |
+| latch_margin_ns | 22.10 | 26.44 | 22.86 |
+| gap_dmx_plate_ns | 20.84 | 27.17 | 21.61 |
+| gap_rst_smp_ns | 1.70 | 2.37 | 1.83 |
+| gap_rst_dummy_ns | 1.47 | 2.00 | 1.67 |
+| gap_smp_cnv_ns | 0.50 | 0.85 | 0.35 |
+| gap_cnv_share_ns | 0.50 | 0.85 | 0.34 |
+| gap_hi_lo_ns | 0.20 | 0.35 | 0.006 |
+| rst_ramp_ns | 6.60 | 7.43 | 7.11 |
+| cpu_s (2.3 us) | 96.7 | 88.8 | 90.7 |
 
-Four of the nine gaps miss the 2 ns line at every corner: gap_rst_smp_ns (1.4 to 1.9 ns), gap_smp_cnv_ns, gap_cnv_share_ns and gap_hi_lo_ns.
+The gaps are rows of `signoff/toboggan_bias.toml` (gap_dmx_rst, gap_dmx_plate, gap_rst_smp, gap_smp_cnv, gap_cnv_share and gap_hi_lo, at least 2 ns each). gap_rst_smp_ns misses at tt and ff_hot, and gap_smp_cnv_ns, gap_cnv_share_ns and gap_hi_lo_ns miss at every corner. gap_rst_dummy_ns is printed only, because the reset dummies were taken out.
 
 The demux gaps come from the hv NOR, whose series pMOS stack rises slowly, and the reset-to-sampling gap from the weak rst ramp. The other three gaps are a sense gate and one or two gates into small loads, 0.1 to 0.6 ns. Note that the sampling switch and the bottom-plate switches share no node, so only gap_rst_smp_ns and gap_hi_lo_ns are non-overlap of switches on one node. We tried weak output stages on smp and smpb (0.15/6 um and 0.45/6 um), which brought gap_rst_smp_ns to 7.4 ns and gap_cnv_share_ns to 4.2 ns at tt, but gap_smp_cnv_ns stayed at 1.2 ns, the cycle cost rose by about half and the ff_hot run stopped with 'timestep too small' (see below). Getting 2 ns at ff_hot from ordinary gates takes about 150 minimum inverters (12 ps each at ff_hot), so the remaining gaps need either slow output stages, which cost simulation time, or a looser rule for switches that share no node.
 
@@ -131,6 +131,10 @@ After the reset devices were resized, the whole-circuit decks stopped during pow
 ### A long-channel sense device
 
 To push gap_rst_smp_ns past 2 ns we gave the nMOS of `phase_sense_low` L = 1 um, for a lower threshold. At 1/1 um it no longer overpowered the 0.15 um pMOS, so the sense reported the sampling gate off while it was still on, cnv rose before the reset gates were off and smp never fell. Its 1 um² gate also slowed the rst ramp from 4.7 to 6.6 ns at tt. The change was taken out. Note that in a run by hand the failed measures kept their previous values and the bench still printed plausible gaps. Under `signoff` a failed measure that later lines use voids the run.
+
+### The bench ran at 27 C at every corner
+
+The deck carried its own `.temp 27` from its first hand runs, so its ss_cold and ff_hot figures were taken at 27 C, and the table of the slow-convert design below was too. Once the gaps became rows, `signoff sim` refused the figures at ss_cold and ff_hot for that reason. The line is gone, and the table above is from runs at 0 C and 70 C.
 
 ## Slow convert edge, tried and not taken
 
