@@ -12,4 +12,12 @@ Every transient bench uses one setting: gear integration, reltol 1e-4, the defau
 
 `make solver-check` runs `scripts/solver_check.py` at tt, ss_cold and ff_hot: a round-robin deck with codes 0x0FF, 0x7FF, 0x800 and 0xFA0 started near their codes, 16 cycles, once at the setting above and once at the reference (trtol 1, reltol 1e-5, a 1 ns maximum step), and it fails when any held value, averaged over the last 4 us, differs by more than 20 uV.
 
-The qualification has not been completed on the present cells. The run at tt was started, and its setting deck finished (held values 61.975, 497.867, 497.312 and 972.330 mV), but the reference deck, at about three times the cost, was stopped halfway to free the machine for the CI run. ss_cold and ff_hot were not run. Until it is run, the 20 uV line for simulation accuracy is not shown, and the item stands in `signoff/pending`.
+`make solver-check` ran on the cells of commit 27f76fd (schematic). Held values in mV, setting against reference, and the change in uV:
+
+| Corner | 0x0FF | 0x7FF | 0x800 | 0xFA0 | Largest change | CPU s, setting / reference |
+|---|---|---|---|---|---|---|
+| tt | 61.975 / 61.976 | 497.867 / 497.862 | 497.312 / 497.676 | 972.330 / 972.329 | 364 uV (0x800) | 307 / 879 |
+| ss_cold | 61.614 / 61.615 | 496.737 / 496.745 | 497.554 / 497.555 | 971.943 / 971.943 | 8 uV | 332 / 1085 |
+| ff_hot | 62.312 / 62.315 | 498.036 / 498.031 | 496.795 / 496.791 | 970.904 / 971.018 | 114 uV (0xFA0) | 531 / 1229 |
+
+The setting is not qualified. At ss_cold every value agrees within 8 uV, and at tt and ff_hot eleven of the twelve agree within 5 uV, but one channel at each of those corners moves by 114 or 364 uV. A single channel moving so far while its neighbours agree to a few uV looks like a discrete event in one of the two runs (a latch or a select that resolves differently in one cycle) rather than a slow accumulation of error. The cause is not found. Until it is, a held figure from any whole-circuit deck carries this uncertainty, and the item stays in `signoff/pending`.
