@@ -154,4 +154,5 @@ Cwire_busy3 busy3 vss 3f
 Cwire_offab offab vss 3f
 Cwire_offbc offbc vss 3f
 Cwire_offcd offcd vss 3f
+Cwire_dmx_off dmx_off vss 3f
 .ends hold_bank

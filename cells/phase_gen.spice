@@ -120,4 +120,17 @@ Cwire_cnv_seen_n cnv_seen_n vss 3f
 Cwire_share_1 share_1 vss 3f
 Cwire_share share vss 3f
 Cwire_dmx_n dmx_n vss 3f
+Cwire_rst_low rst_low vss 3f
+Cwire_rstb_high_n rstb_high_n vss 3f
+Cwire_rstb_high rstb_high vss 3f
+Cwire_convert_n convert_n vss 3f
+
+* OUTPUT WIRE
+Cwire_rstd rstd vss 3f   ; no gate load in dac_core, only the route
+Cwire_rstdb rstdb vss 3f
+Cwire_smp smp vss 3f
+Cwire_smpb smpb vss 3f
+Cwire_cnvb cnvb vss 3f
+Cwire_dmx dmx vss 3f
+Cwire_dmxb dmxb vss 3f
 .ends phase_gen
