@@ -40,3 +40,25 @@ The kit's cap_cmim is a subcircuit with 55 mohm in series with the capacitor. An
 ## Function row missed at tt
 
 The first complete function run at tt (CI, 180 us, 3940 CPU seconds) read -829, -478, -381 and -97 uV on channels 0 to 3 (codes 0x0FF, 0x555, 0xAAA and 0xFA0) against the unloaded taps. The error is negative on every channel and largest at the top of segment 0, where vlo is 0 V and only the nMOS of each transmission gate conducts. The segment 7 decks of the trim search, which use the same blocks with the selects held, read about -0.1 to -0.4 mV at fine code 0. Candidates still to be separated are the injection of the reset switch and of the lsb-node reset switch where the pMOS is off, the tap loading of the low taps by off switches, and the gain at the top of a segment with trim code 5. The row stands in `signoff/pending`.
+
+## Off-sense nodes without wire load
+
+The settle deck at tt still stopped on 27f76fd, at 9.75979 us with 'trouble with node trim0' (354 CPU s alone on the machine). This is the reset opening of cycle 20, where rst and rstb ramp slowly through mid-rail.
+
+We reran the deck with `save all` from 9.55 us and the same `tran 10n ... 2n uic`. It stopped at the same time, and the last accepted point is 9759.792 ns. At that point rst is at 0.30 V and rstb at 0.69 V, and two stages are switching:
+
+- the rstb off sense (phase_sense_high), whose output `rstb_high_n` falls at 0.8 V/ns,
+- the hv tie level shifter of channel 0, whose `tiehb` rises at 1.4 V/ns on its weak pMOS.
+
+Every node, including the internal nodes of the PSP devices, lies between -0.06 V and 2.32 V. With `set ngdebug` every retry of the next step reports NaN on `trim0`, the first node in the numbering, down to a step of 2.5e-21 s, and the last time point took 1313 iterations. At such a step the capacitors alone would hold every node, so once one Newton solve has gone to NaN the retries never start again from the accepted solution (the OSDI load reads the previous iterate). ngspice names no device, and we did not find which device evaluation gave the first NaN. With only the print step changed to 0.1 ns, the same deck ran through 10.2 us, so the stop depends on the step history, as the earlier stops did.
+
+A census of the flattened netlist found that `rstb_high_n` had no wire capacitor, nor did `rst_low`, `rstb_high` and `convert_n` in phase_gen, the phase_gen outputs `rstd`, `rstdb`, `smp`, `smpb`, `cnvb`, `dmx` and `dmxb`, and `dmx_off` in hold_bank. `rstd` carries no gate at all, only two drains. Each of these nodes now has 3 fF of wire, as the other logic nodes do. The `hib` and `lob` nodes of dac_drivers still have no explicit wire, because each drives three to nine 1 um pMOS gates of the bottom-plate switches.
+
+Results on the schematic with the added wire (runs on this branch):
+
+| Bench | Corner | Result | CPU s |
+|---|---|---|---|
+| startup | tt | ran to 20.2 us, vpp 2.2346 V (1.8622 vdd), vpp low 1.0672 V, share tau 10.9 ns | 1007 |
+| settle | tt | ran to 56.2 us, held_64 0.997356 V, held_settled 0.997356 V, error 0 uV (the two readings differ by 0.1 uV) | 2837 |
+
+The static deck at ss_cold (stop at 29.09 us in the CI run of aeb0b40) and the other corners were not run. The settle run at tt after the change is one passing history, and does not prove that no other deck still stops.
