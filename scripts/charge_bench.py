@@ -12,7 +12,7 @@ from static_bench import committed_trim  # noqa: E402
 LEVELS = {"vlo0": 0x0FF, "mid": 0x7FF, "top": 0xF00}
 TRIM_FILE = os.path.join(wholecircuit.ROOT, "benches", "trim_code.inc")
 CYCLES = 12
-VPP_OVER_VDD = 1.93
+VPP_OVER_VDD = wholecircuit.VPP_OVER_VDD
 RELEASE_NS = 2 * wholecircuit.CYCLE_NS
 SELECT_NS = RELEASE_NS + wholecircuit.LATCH_DELAY_NS
 

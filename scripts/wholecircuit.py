@@ -94,7 +94,7 @@ def slot_pwl(levels):
     return "PWL(" + " ".join(points) + ") r=0"
 
 
-def dut_lines(trim):
+def dut_lines(trim, reference_ladder=True):
     """Trim pins, the whole circuit, its output loads and the unloaded reference ladder."""
     lines = []
     for bit in range(5):
@@ -107,38 +107,49 @@ def dut_lines(trim):
     lines.append(f"Xdut {ports} toboggan_bias")
     for channel in range(4):
         lines.append(f"XCload{channel} out{channel} 0 cap_cmim w=11.5u l=11.5u")
-    lines.append("Xreference vref 0 " + " ".join(f"r{k}" for k in range(1, 16)) + " "
-                 + " ".join(f"ru{k}" for k in range(1, 16)) + " ladder")
+    if reference_ladder:
+        lines.append("Xreference vref 0 " + " ".join(f"r{k}" for k in range(1, 16)) + " "
+                     + " ".join(f"ru{k}" for k in range(1, 16)) + " ladder")
     return lines
 
 
-def circuit_lines(title, codes, trim, header, netlist, supply_ramp=True):
+def select_levels(channel, code):
+    """Level of every select pin while the DAC serves channel at code; channel None selects none."""
+    levels = {f"code{bit}": bool(code >> bit & 1) for bit in range(8)}
+    levels.update({f"tap_sel{tap}": code >> 8 == tap for tap in range(16)})
+    levels.update({f"ch_sel{number}": number == channel for number in range(4)})
+    return levels
+
+
+def source_lines(title, header, netlist, supply_ramp):
+    return [f"* {title}", f".include {header}", f".include {netlist}",
+            f".include {ROOT}/cells/toboggan_bias.spice",
+            "Vsup vdd 0 PWL(0 0 100n {vdd})" if supply_ramp else "Vsup vdd 0 {vdd}",
+            "Vref vref 0 PWL(0 0 100n {vref})" if supply_ramp else "Vref vref 0 {vref}",
+            "Vclk clk_s 0 PULSE(0 {vdd} 0 2n 2n 248n 500n)", "Rclk clk_s clk 1k", "Cclk clk 0 20f"]
+
+
+def select_source(net, waveform):
+    return [f"V{net} {net}_s 0 {waveform}", f"R{net} {net}_s {net} 1k", f"C{net} {net} 0 20f"]
+
+
+def circuit_lines(title, codes, trim, header, netlist, supply_ramp=True, reference_ladder=True):
     """Sources, the whole circuit, output loads and the reference ladder, selects in the round robin."""
     if not codes or len(codes) > 4 or any(not 0 <= code <= 4095 for code in codes):
         raise DeckError(f"need one to four codes from 0 to 4095, got {codes}")
     if not 0 <= trim <= 31:
         raise DeckError(f"trim code {trim} is outside 0 to 31")
     slots = list(codes) + [None] * (4 - len(codes)) if len(codes) > 1 else list(codes)
-    lines = [f"* {title}", f".include {header}", f".include {netlist}",
-             f".include {ROOT}/cells/toboggan_bias.spice",
-             "Vsup vdd 0 PWL(0 0 100n {vdd})" if supply_ramp else "Vsup vdd 0 {vdd}",
-             "Vref vref 0 PWL(0 0 100n {vref})" if supply_ramp else "Vref vref 0 {vref}",
-             "Vclk clk_s 0 PULSE(0 {vdd} 0 2n 2n 248n 500n)", "Rclk clk_s clk 1k", "Cclk clk 0 20f"]
-    nets = {}
-    for bit in range(8):
-        nets[f"code{bit}"] = [code is not None and (code >> bit) & 1 for code in slots]
-    for tap in range(16):
-        nets[f"tap_sel{tap}"] = [code is not None and code >> 8 == tap for code in slots]
-    for channel in range(4):
-        nets[f"ch_sel{channel}"] = [slot == channel and slots[slot] is not None for slot in range(len(slots))]
-    for net, levels in nets.items():
+    idle = dict.fromkeys(select_levels(None, 0), False)
+    per_slot = [idle if code is None else select_levels(slot, code) for slot, code in enumerate(slots)]
+    lines = source_lines(title, header, netlist, supply_ramp)
+    for net in per_slot[0]:
+        levels = [slot[net] for slot in per_slot]
         if all(levels) or not any(levels):
-            lines.append(f"V{net} {net}_s 0 {{vdd*{int(bool(levels[0]))}}}")
+            lines += select_source(net, f"{{vdd*{int(levels[0])}}}")
         else:
-            lines.append(f"V{net} {net}_s 0 {slot_pwl(levels)}")
-        lines.append(f"R{net} {net}_s {net} 1k")
-        lines.append(f"C{net} {net} 0 20f")
-    lines += dut_lines(trim)
+            lines += select_source(net, slot_pwl(levels))
+    lines += dut_lines(trim, reference_ladder)
     return lines
 
 
@@ -180,6 +191,71 @@ def round_robin_deck(title, codes, trim, header, netlist, stop_ns, window_ns, st
     lines += list(extra_lines)
     lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# SCHEDULED DECKS
+# The DAC serves one channel at a time, in phases that start on a clock edge. Holds and the
+# gate-pump rail start near their running values, and the first cycles select no channel.
+
+VPP_OVER_VDD = 1.93
+RELEASE_CYCLES = 2
+
+
+def phase_pwl(levels, start_cycles):
+    """A select waveform that takes levels[k] 50 ns after the clock edge of start_cycles[k]."""
+    value = ["{vdd}" if level else "0" for level in levels]
+    points = [f"0 {value[0]}"]
+    for previous, level, cycle in zip(value, value[1:], start_cycles[1:]):
+        if level != previous:
+            edge = cycle * CYCLE_NS + LATCH_DELAY_NS
+            points.append(f"{edge}n {previous} {edge + 2}n {level}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def scheduled_lines(title, phases, trim, header, netlist):
+    """Sources and the whole circuit with its loads; phases are (start cycle, channel, code) in order.
+
+    The supply starts at its level, with no ramp, because the holds and vpp start by .ic.
+    """
+    if not phases or phases[0][0] != 0:
+        raise DeckError("the first phase must start at cycle 0")
+    if any(later[0] <= earlier[0] for earlier, later in zip(phases, phases[1:])):
+        raise DeckError(f"phases must start in order, got {phases}")
+    if any(channel not in (None, 0, 1, 2, 3) or not 0 <= code <= 4095 for _, channel, code in phases):
+        raise DeckError(f"channel or code out of range in {phases}")
+    if not 0 <= trim <= 31:
+        raise DeckError(f"trim code {trim} is outside 0 to 31")
+    per_phase = [select_levels(channel, code) for _, channel, code in phases]
+    starts = [cycle for cycle, _, _ in phases]
+    lines = source_lines(title, header, netlist, supply_ramp=False)
+    for net in per_phase[0]:
+        levels = [phase[net] for phase in per_phase]
+        if all(levels) or not any(levels):
+            lines += select_source(net, f"{{vdd*{int(levels[0])}}}")
+        else:
+            lines += select_source(net, phase_pwl(levels, starts))
+    lines += dut_lines(trim, reference_ladder=False)
+    return lines
+
+
+def start_lines(holds, vdd):
+    """An .ic for the holds (channel: volts) and vpp, and bench switches on the holds until release."""
+    vpp = VPP_OVER_VDD * vdd
+    release_ns = RELEASE_CYCLES * CYCLE_NS
+    starts = [f"v({node})={volts:.6f}" for channel, volts in holds.items() for node in hold_nodes(channel)]
+    starts += [f"v(xdut.vpp)={vpp:.4f}", f"v(xdut.xpump.xcs.1)={vpp:.4f}",
+               f"v(xdut.xpump.pumpa)={vdd:.4f}", f"v(xdut.xpump.pumpb)={vdd:.4f}"]
+    starts += [f"v(xdut.xhold.xch{channel}.enb)={vpp:.4f}" for channel in range(4)]
+    lines = ["* The holds and vpp start near their values, inner cap_cmim nodes too. Every level",
+             "* shifter starts off, or the first cycle opens a demux onto a discharged mid.",
+             ".ic " + " ".join(starts),
+             "* Bench switches hold each hold at its start while the circuit settles from zero.",
+             f"Vrelease release 0 PWL(0 1 {release_ns}n 1 {release_ns + 1}n 0)",
+             ".model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e16"]
+    for channel, volts in holds.items():
+        lines.append(f"Vhold_start{channel} hold_start{channel} 0 {volts:.6f}")
+        lines.append(f"Shold_start{channel} hold_start{channel} out{channel} release 0 hold_switch")
+    return lines
 
 
 # SEQUENCER DECKS

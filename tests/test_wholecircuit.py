@@ -114,3 +114,24 @@ def test_signoff_paths_missing_variable_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         wholecircuit.signoff_paths("static_bench")
+
+
+# SCHEDULED DECKS
+
+def test_phase_pwl_changes_only_where_the_level_changes():
+    assert wholecircuit.phase_pwl([0, 1, 1, 0], [0, 2, 4, 70]) == "PWL(0 0 1050n 0 1052n {vdd} 35050n {vdd} 35052n 0)"
+
+
+@pytest.mark.parametrize("phases", [[], [(1, 0, 5)], [(0, None, 5), (2, 0, 5), (2, 1, 5)],
+                                    [(0, 4, 5)], [(0, 0, 4096)]])
+def test_scheduled_lines_reject_bad_phases(phases):
+    with pytest.raises(wholecircuit.DeckError):
+        wholecircuit.scheduled_lines("t", phases, 5, "/h", "/n")
+
+
+def test_start_lines_set_inner_nodes_and_release_the_holds():
+    text = "\n".join(wholecircuit.start_lines({2: 0.5}, 1.0))
+    assert "v(out2)=0.500000 v(xdut.xhold.xch2.xcap.1)=0.500000 v(xcload2.1)=0.500000" in text
+    assert "v(xdut.vpp)=1.9300" in text and "v(xdut.xhold.xch3.enb)=1.9300" in text
+    assert "Shold_start2 hold_start2 out2 release 0 hold_switch" in text and "out0" not in text
+    assert "Vrelease release 0 PWL(0 1 1000n 1 1001n 0)" in text
