@@ -123,9 +123,10 @@ built yet the row says so, and the item stands in ``signoff/pending``.
    * - S4
      - The droop bench measured only a high channel, where pMOS junction leakage partly cancels.
      - serious
-     - The bench also holds a channel at zero while the DAC serves full scale, and reports the
-       larger magnitude at 8 us and 32 us.
-     - ``droop`` row; ``tests/test_measure.py::test_droop_takes_larger_of_both_cases``
+     - The bench also holds a channel at zero while the DAC serves full scale, in its own deck
+       beside the high case, and reports the larger magnitude at 8 us and 32 us.
+     - ``droop`` row; ``tests/test_measure.py::test_droop_takes_larger_of_both_cases`` and
+       ``tests/test_droop_bench.py::test_droop_takes_the_worst_case_in_either_order``
 
 Review of the first cut
 -----------------------

@@ -34,9 +34,12 @@ yet.
 |---|---|---|---|---|---|
 | noise.held_uv | at most 50 uV | 33.9, 32.2 and 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, aeb0b40 |
 | power.analog_uw | at most 15 uW | 8.0 uW (vdd 2.9, vref 5.1), met | tt | schematic | CI, aeb0b40 |
+| power.analog_uw | at most 15 uW | 7.95 uW (vdd 2.92, vref 5.03), met, on the short power bench | tt | schematic | `signoff sim ... power --corner tt` by hand on commit 25db16b |
 | startup.vpp_ratio | at least 1.8 | 1.87 at ss_cold (vpp 2.02 V), but the bench printed no figure (see below) | ss_cold | schematic | CI, aeb0b40, raw values |
 | static.error_uv | at most 490 uV | 384 uV at tt, 1389 uV at ff_hot, not measured at ss_cold (run stopped) | every corner | schematic | CI, aeb0b40 |
 | settle.error_uv | at most 120 uV | not measured: run stopped at 9.76 us | tt | schematic | CI, aeb0b40 |
+| settle.error_uv | at most 120 uV | 1 uV, met, on the short settle bench (settled deck drift 12 uV over its last period) | tt | schematic | `signoff sim ... settle --corner tt` by hand on commit 25db16b |
+| droop.droop_8us_uv | at most 250 uV | not measured: on the short droop bench the high deck read -19 uV after 8 us and -58 uV after 32 us, and the low deck stopped with 'timestep too small' at 19.045 us | ff_hot | schematic | `signoff sim ... droop --corner ff_hot` by hand on commit 25db16b |
 | function.error_uv | at most 490 uV | not run in CI (about 90 minutes a deck on a full machine) | | schematic | |
 | linearity.dnl_lsb, static.model_error_lsb | | not built | | model | |
 | logic, reset, flow rows | | not built | | | |
@@ -122,8 +125,10 @@ the pending list and these notes) have not run in CI.
 
 CI is far over its aim of 30 minutes. A whole-circuit cycle costs 10 to 15 CPU s alone and about
 50 CPU s with the machine full (`doc/notes/whole_circuit.md`), so the function bench runs outside
-CI and the droop deck (144 cycles at ff_hot) alone takes over an hour. Each bench prints its own
-CPU seconds as `cpu_s`.
+CI. In the CI run of aeb0b40 the droop deck (144 cycles at ff_hot) alone took over an hour. The
+droop, settle and power benches now start their holds and vpp near their values and run their
+cases as decks of at most 69 cycles side by side (`doc/notes/whole_circuit.md`), and have not run
+in CI since. Each bench prints its own CPU seconds as `cpu_s`.
 
 ## Documents
 

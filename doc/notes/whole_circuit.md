@@ -10,11 +10,37 @@ A 1 ohm and 100 pF filter between the bench supply and `vdd` made a 100 ps node 
 
 ## Operating point
 
-The whole circuit has no DC operating point that ngspice finds (latches and the level shifters are bistable, and the top plate floats), and gmin and source stepping fail. Every transient bench therefore ramps the supply and the reference from 0 V over 100 ns with `uic`, which is a power-up from rest. The sequencer reset is held until 1.25 us.
+The whole circuit has no DC operating point that ngspice finds (latches and the level shifters are bistable, and the top plate floats), and gmin and source stepping fail. Every transient bench therefore runs with `uic`. The benches that start from rest ramp the supply and the reference from 0 V over 100 ns, which is a power-up, and those that start from a held state set by `.ic` (the charge bench and the short decks below) start them at their levels. The sequencer reset is held until 1.25 us.
 
 ## Run time
 
 The whole circuit holds about 700 PSP transistors and 2700 equations, and the device evaluation takes about 90% of the run. A steady 500 ns cycle has 400 to 550 time points, most of them in the 10 to 30 ns after each clock edge, where the phases follow one another, and about 2000 to 2300 Newton iterations. Alone on the machine a cycle costs 10 to 15 CPU s. In the CI run of commit aeb0b40, with eight to eleven decks at once on the 8 logical cores, the power deck took 2636 CPU s for 48 cycles and the static decks 6619 to 6906 CPU s for 2 x 64 cycles, about 52 to 55 CPU s a cycle, so a full machine gives less than half of the throughput that its core count suggests. Against the 4 CPU s a cycle of the plan this is three to four times too slow, and the function bench (two decks of 192 cycles) does not fit in CI; it runs by `make function`.
+
+## Short decks for droop, settle and power
+
+The droop, settle and power benches used to be plain decks that powered the circuit up from 0 V and spent most of their cycles bringing the holds to their levels (droop 144 cycles in one deck, settle 112, power 48). They are now command benches (`scripts/droop_bench.py`, `settle_bench.py`, `power_bench.py`) whose decks start near their held state, and the benches with two cases run them side by side, so the longest deck sets the wall time.
+
+Every such deck starts the four holds, the inner node of each hold and load cap_cmim, vpp with the inner node of its storage capacitor, both pump nodes and the four level shifters (off) by `.ic`. vpp starts at 1.93 vdd, as in the charge bench. A bench switch (1 kohm) holds each hold at its start value through the first two cycles while the logic settles from zero, and no channel is selected in those cycles. The supply and the reference start at their levels with no ramp, because a ramp from 0 V would first pull down the vpp and hold values set by `.ic`. The start edge falls in the lead-in, which no figure reads.
+
+| Bench | Decks | Cycles per deck | Figure read |
+|---|---|---|---|
+| droop | high (channel 0 at 4095 written 2 cycles, then the DAC serves channel 1 at code 0) and low (channel 1 at code 0 written 2 cycles, then the DAC serves channel 2 at 4095) | 68.4 | held change 8 us and 32 us after the hold opens, worst of both decks |
+| settle | step (channel 0 at code 0 for 2 cycles, then 4095 for 64 cycles) and settled (channel 0 at 4095 from a start near full scale) | 68.4 and 40.4 | step deck held value against the settled deck held value, both 100 ns after a clock edge, and the settled deck drift over its last 8 us period |
+| power | round robin at 0x200, 0x60F, 0xAFF and 0xEF0 | 20.1 | supply and reference power averaged over one 8 us period after 4 cycles |
+
+The power deck leaves out the unloaded reference ladder of the other whole-circuit decks, because it would add its own current to the reference.
+
+We ran each bench once with `signoff sim` on the schematic netlists, on a machine shared with other work (load 4 to 6 on 8 cores):
+
+| Bench | Corner | Figures | CPU s | Wall time | Old deck |
+|---|---|---|---|---|---|
+| power | tt | analog_uw 7.95 (vdd 2.92, vref 5.03), vpp drift 6.7 mV over the window | 508 | 8.6 min | 8.0 uW (vdd 2.9, vref 5.1) in the CI run of aeb0b40, 2636 CPU s |
+| droop | ff_hot | high deck -19 uV after 8 us and -58 uV after 32 us (held at 0.9854 V), low deck stopped (see below) | 1582 (high deck) | 26.4 min | 58 uV at ff_hot in CI, 144 cycles in one deck, over 86 min in the CI run of aeb0b40 |
+| settle | tt | error_uv 1 (step deck 0.997462 V, settled deck 0.997461 V), settled deck drift +12 uV over its last period | 2655 (1618 step, 1037 settled) | 27.0 min | 112 cycles in one deck, stopped at 9.76 us in the CI run of aeb0b40 |
+
+The power figure is 0.6% under the old deck's. The settle figure of 1 uV is smaller than the settled deck's drift of 12 uV over its last period, so it is known to about 12 uV, well inside the 120 uV line. The low droop deck stopped with 'timestep too small' at 19.045 us, with ngspice naming `clk`, while the DAC served channel 2 at full scale and channel 1 was held at code 0. Up to the stop it read +5.4 uV after 8 us. The high deck read its channel at 0.9854 V when the hold opened, 11 mV under its start value, after two writes at ff_hot.
+
+The high deck's -19 uV after 8 us is a third of the old deck's 58 uV. Which case gave the old figure is not recorded here, and the low deck has not run through, so the droop row is not shown on the new bench yet. The high deck cost 23 CPU s a cycle.
 
 ## Runs that stop with 'timestep too small'
 
