@@ -89,6 +89,24 @@ Schematic, charge bench of commit 9f7ab48 run by hand on this `hold_bank` with `
 - CPU time was taken on a machine running four jobs at once.
 
 
+### Corners
+
+Weighted charge a cycle in fC, schematic, `signoff sim signoff/toboggan_bias.toml charge` at ss_cold on the cells of 27f76fd and at ff_hot on those of 6f2d9f0 (the same switches, with the wire-load fix in phase_gen). The first ff_hot run on 27f76fd stopped at 1.759 us with 'timestep too small' in the mid-scale deck.
+
+| Group | ss_cold vlo0 | ss_cold mid | ss_cold top | ff_hot vlo0 | ff_hot mid | ff_hot top |
+|---|---|---|---|---|---|---|
+| reset | +0.07 | -0.33 | +0.52 | +1.48 | -0.24 | +0.53 |
+| lsb_reset | -0.01 | -0.01 | +0.01 | -0.01 | -0.01 | +0.01 |
+| sampling | -0.51 | -0.48 | -0.08 | -0.62 | -0.59 | -0.12 |
+| trim | -0.29 | -0.28 | -0.03 | -0.31 | -0.30 | -0.05 |
+| demux_channel | +0.41 | +0.44 | +0.37 | +0.41 | +0.38 | +0.42 |
+| demux_overlap | -0.21 | -0.21 | -0.20 | -0.17 | -0.16 | -0.20 |
+| tie | -0.20 | -0.07 | -0.00 | -1.10 | -0.10 | -0.03 |
+| net | -0.74 | -0.93 | +0.59 | -0.33 | -1.01 | +0.56 |
+| fixed-point error (uV) | +769 | +430 | +318 | +226 | -33 | +347 |
+
+The net is 0.93 fC at ss_cold and 1.01 fC at ff_hot against 0.1 fC. The sampling, trim and demux groups move little across corners, while at ff_hot and vlo = 0 V the reset group (+1.48 fC) and the tie group (-1.10 fC) grow by about 1 fC each and largely cancel. At ss_cold and vlo = 0 V the fixed point is +769 uV, over the 490 uV function limit.
+
 ## Attempts
 
 - **First cut, for reference.** Gate fall 0.3 ns, half-size dummy on mid, this tree's phase generator. The bench (with its first window set, so the group figures are not comparable) read fixed-point errors of -641, -375 and -248 uV at 0x0FF, 0x7FF and 0xF00 at tt.

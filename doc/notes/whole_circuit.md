@@ -14,7 +14,7 @@ The whole circuit has no DC operating point that ngspice finds (latches and the 
 
 ## Run time
 
-The whole circuit holds about 700 PSP transistors and 2700 equations, and the device evaluation takes about 90% of the run. A steady 500 ns cycle has 400 to 550 time points, most of them in the 10 to 30 ns after each clock edge, where the phases follow one another, and about 2000 to 2300 Newton iterations. Alone on the machine a cycle costs 10 to 15 CPU s. In the CI run of commit aeb0b40, with eight to eleven decks at once on the 8 logical cores, the power deck took 2636 CPU s for 48 cycles and the static decks 6619 to 6906 CPU s for 2 x 64 cycles, about 52 to 55 CPU s a cycle, so a full machine gives less than half of the throughput that its core count suggests. Against the 4 CPU s a cycle of the plan this is three to four times too slow, and the function bench (two decks of 192 cycles) does not fit in CI; it runs by `make function`.
+The whole circuit holds 793 PSP transistors (dac_drivers 240, hold_bank 212, tap_mux 138, dac_core 113, phase_gen 78, gate_pump 12) and 3475 equations, and the device evaluation takes about 90% of the run. A 5 us copy of the power deck on the cells of 01b1e91, five such runs at once, took 207 s: 6150 accepted and 1664 rejected time points, 27982 Newton iterations, 183 s of it in the matrix load. The 2 ns maximum step alone sets 2500 of those points. With reltol 1e-3 the same deck took 101 s and with a 10 ns maximum step 180 s, but reltol 1e-3 moved held values by about 90 uV on the first cut, so neither is used. A steady 500 ns cycle has 400 to 550 time points, most of them in the 10 to 30 ns after each clock edge, where the phases follow one another, and about 2000 to 2300 Newton iterations. Alone on the machine a cycle costs 10 to 15 CPU s. In the CI run of commit aeb0b40, with eight to eleven decks at once on the 8 logical cores, the power deck took 2636 CPU s for 48 cycles and the static decks 6619 to 6906 CPU s for 2 x 64 cycles, about 52 to 55 CPU s a cycle, so a full machine gives less than half of the throughput that its core count suggests. Against the 4 CPU s a cycle of the plan this is three to four times too slow, and the function bench (two decks of 192 cycles) does not fit in CI; it runs by `make function`.
 
 ## Short decks for droop, settle and power
 
@@ -88,3 +88,7 @@ Results on the schematic with the added wire (runs on this branch):
 | settle | tt | ran to 56.2 us, held_64 0.997356 V, held_settled 0.997356 V, error 0 uV (the two readings differ by 0.1 uV) | 2837 |
 
 The static deck at ss_cold (stop at 29.09 us in the CI run of aeb0b40) and the other corners were not run. The settle run at tt after the change is one passing history, and does not prove that no other deck still stops.
+
+## Stop left after the wire-load fix
+
+The short droop bench at ff_hot on 6f2d9f0 (with the wire load on the phase_gen sense nodes and outputs) still stopped in its low deck, at 5.759 us, 9 ns after a falling clock edge as the reset switch opens, with 'timestep too small' on node `clk`. This is the same point in the cycle as the settle stop at tt (9.760 us) and the first charge stop at ff_hot (1.759 us). The fix carried settle and start-up at tt and the charge bench at ff_hot to their ends, but it does not cure the stop in every deck, and the device that gives the first NaN is still not found.
