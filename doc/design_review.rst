@@ -183,7 +183,9 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
      - Whole-circuit runs stop with the solution NaN, and the stop moves with round-off.
      - serious
      - The stops came where a slow ramp drove a high-gain stage into a node with no wire load.
-       Every internal logic node now carries an estimated 1 fF (``doc/notes/whole_circuit.md``).
+       Every internal logic node now carries an estimated 3 fF. Stops remain in the droop and
+       static decks, where ngspice does not recover from one NaN Newton solve
+       (``doc/notes/whole_circuit.md``).
      - every transient bench runs to its end at every corner in CI, or stands in
        ``signoff/pending``
    * - R19
@@ -245,7 +247,8 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
    * - R28
      - A solver check at typical alone misses the ss_cold stop.
      - serious
-     - The check runs at every corner, and CI is priced at the qualified setting.
+     - The check runs at every corner. The setting is not qualified yet: one held value moves
+       364 uV at tt and one 114 uV at ff_hot (``doc/notes/solver.md``).
      - ``make solver-check``
    * - R29
      - vpp at 1.8 vdd is 1.94 V at ss_cold, short of what an hv switch at 1.06 V needs.

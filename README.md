@@ -25,34 +25,36 @@ sequencer gives a written channel a 64-cycle burst and refreshes every channel e
 ## Results
 
 Every figure below comes from the transistor schematic of every block (no layout is drawn yet),
-run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit aeb0b40 on a clean clone,
-unless the Run column says otherwise. That run had not finished when these figures were read, so
-the table holds only the benches that had ended. No figure comes from the model, which is not built
-yet.
+run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit af47451 on a clean clone
+with an empty HOME, unless the Run column says otherwise. No figure comes from the model, which is
+not built yet.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| noise.held_uv | at most 50 uV | 33.9, 32.2 and 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, aeb0b40 |
-| power.analog_uw | at most 15 uW | 8.0 uW (vdd 2.9, vref 5.1), met | tt | schematic | CI, aeb0b40 |
-| power.analog_uw | at most 15 uW | 7.95 uW (vdd 2.92, vref 5.03), met, on the short power bench | tt | schematic | `signoff sim ... power --corner tt` by hand on commit 25db16b |
-| startup.vpp_ratio | at least 1.8 | 1.87 at ss_cold (vpp 2.02 V), but the bench printed no figure (see below) | ss_cold | schematic | CI, aeb0b40, raw values |
-| static.error_uv | at most 490 uV | 384 uV at tt, 1389 uV at ff_hot, not measured at ss_cold (run stopped) | every corner | schematic | CI, aeb0b40 |
-| settle.error_uv | at most 120 uV | not measured: run stopped at 9.76 us | tt | schematic | CI, aeb0b40 |
-| settle.error_uv | at most 120 uV | 1 uV, met, on the short settle bench (settled deck drift 12 uV over its last period) | tt | schematic | `signoff sim ... settle --corner tt` by hand on commit 25db16b |
-| droop.droop_8us_uv | at most 250 uV | not measured: on the short droop bench the high deck read -19 uV after 8 us and -58 uV after 32 us, and the low deck stopped with 'timestep too small' at 19.045 us | ff_hot | schematic | `signoff sim ... droop --corner ff_hot` by hand on commit 25db16b |
-| function.error_uv | at most 490 uV | not run in CI (about 90 minutes a deck on a full machine) | | schematic | |
+| noise.held_uv | at most 50 uV | 33.9, 32.2 and 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, af47451 |
+| power.analog_uw | at most 15 uW | 8.11 uW, met | tt | schematic | CI, af47451 |
+| startup.vpp_ratio | at least 1.8 | 1.862, 1.869 and 1.809, met | tt, ss_cold, ff_hot | schematic | CI, af47451 |
+| startup.share_tau_ns | printed only | 10.9, 19.0 and 8.2 ns at the top code | tt, ss_cold, ff_hot | schematic | CI, af47451 |
+| settle.error_uv | at most 120 uV | 1 uV, met | tt | schematic | CI, af47451 |
+| droop.droop_8us_uv | at most 250 uV | not measured: the low deck stopped with 'timestep too small' at 5.759 us | ff_hot | schematic | CI, af47451 |
+| static.error_uv | at most 490 uV | 1361 uV at ff_hot, missed; the tt and ss_cold decks stopped with 'timestep too small' | every corner | schematic | CI, af47451 |
+| function.error_uv | at most 490 uV | not run in CI (see below) | | schematic | |
+| charge.charge_net_fc | at most 0.1 fC (plan) | 1.007, 0.921 and 1.014 fC, missed | tt, ss_cold, ff_hot | schematic | CI, af47451 |
+| leakage.leak_pa | at most 50 pA (plan) | 42.8 and 35.3 pA met, 712.5 pA missed | tt, ss_cold, ff_hot | schematic | CI, af47451 |
+| leakage.non_mim_ff | at most 12 fF (plan) | 48.0, 47.8 and 48.1 fF, missed | tt, ss_cold, ff_hot | schematic | CI, af47451 |
+| phase_gen gaps | at least 2 ns (plan) | demux gaps 22 to 28 ns and gap_rst_smp 2.03 to 3.17 ns met; gap_smp_cnv, gap_cnv_share and gap_hi_lo 0.14 to 0.97 ns, missed | tt, ss_cold, ff_hot | schematic | CI, af47451 |
 | linearity.dnl_lsb, static.model_error_lsb | | not built | | model | |
 | logic, reset, flow rows | | not built | | | |
-| charge.error_uv (no row) | | +151, +249 and +341 uV at 0x0FF, 0x7FF and 0xF00 | tt | schematic | `signoff sim ... charge --corner tt` by hand on commit 08cfa65, 17:35 UTC |
-| charge.charge_net_fc (no row) | 0.1 fC line of the plan | -0.98, -1.01 and +0.63 fC a cycle, missed | tt | schematic | same run |
-| charge.cpu_s_per_cycle | 4 s line of the plan | 23.5 CPU s, with the CI run sharing the machine | tt | schematic | same run |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
-devices are silent in a transient. The start-up bench read vpp but stopped on its share time
-constant, because it searched the end of share from the start of the cycle, which is the end of
-the share before it. That search is fixed after the run and has not run again. The static decks
-start from the nominal code voltage and had not settled in their four periods (73 and 178 uV of
-drift over the last period at tt and ff_hot).
+devices are silent in a transient. The charge bench puts the fixed point of a channel at +135 to
++401 uV at tt and up to +779 uV at ss_cold, from the charge that the switches leave on the hold each
+cycle. The whole-circuit decks that stop with 'timestep too small' all stop where ngspice fails to
+recover from one NaN Newton solve (`doc/notes/whole_circuit.md`).
+
+The solver setting of every transient bench is not qualified yet. `make solver-check` moved one
+held value by 364 uV at tt and one by 114 uV at ff_hot against a converged reference, while the
+other ten agreed within 8 uV (`doc/notes/solver.md`).
 
 The span trim code is still 5. The trim search was run again on the new cells at tt but stopped at
 its 20 minute limit on a full machine before it printed a code, so the search of these cells is
@@ -114,21 +116,32 @@ is not met yet, and every part of the specification that is not built yet, stand
 `signoff/pending` with its reason. CI (`.ci/run`) runs the tests and the whole sign-off and prints
 that list.
 
-The last full CI run was started on commit aeb0b40, on a clean clone with an empty HOME, at
-16:26 UTC. It had not finished when this session ended: at 17:52 UTC the droop deck was still
-running after 86 minutes, and the charge, phase_gen and leakage benches and the planted fault had
-not started, so the run printed no verdict and no verdict of the current tree is shown. Of the
-benches that had ended, settle (tt), static (ss_cold) and start-up (tt) stopped with 'timestep too
-small', and start-up at ss_cold and ff_hot stopped on its share measure; each stands in
-`signoff/pending`. The commits after aeb0b40 (the start-up share search, the charge bench probes,
-the pending list and these notes) have not run in CI.
+The last full CI run ran on commit af47451, on a clean clone with an empty HOME. It passed the
+unit tests and ended with `SIGNOFF OPEN` (exit 0): every item that failed stands in
+`signoff/pending`. It took 2780 s on 8 logical cores, over the 40 minutes that CI may take, and
+its benches used about 26,100 CPU s against 12,000. Each bench prints its own CPU seconds as
+`cpu_s`. In that run:
 
-CI is far over its aim of 30 minutes. A whole-circuit cycle costs 10 to 15 CPU s alone and about
-50 CPU s with the machine full (`doc/notes/whole_circuit.md`), so the function bench runs outside
-CI. In the CI run of aeb0b40 the droop deck (144 cycles at ff_hot) alone took over an hour. The
-droop, settle and power benches now start their holds and vpp near their values and run their
-cases as decks of at most 69 cycles side by side (`doc/notes/whole_circuit.md`), and have not run
-in CI since. Each bench prints its own CPU seconds as `cpu_s`.
+| Bench | Corners | Whole-circuit cycles a deck | CPU s |
+|---|---|---|---|
+| static | tt, ss_cold, ff_hot | 64, two decks a corner | 6853 (ff_hot 4988, the rest until the stops) |
+| settle | tt | 68 and 40 | 4404 |
+| startup | tt, ss_cold, ff_hot | 40 | 5347 |
+| charge | tt, ss_cold, ff_hot | 12, three decks a corner | 5098 |
+| droop | ff_hot | 68, two decks | 2936 (the low deck until its stop) |
+| power | tt | 20 | 828 |
+| phase_gen | tt, ss_cold, ff_hot | 4.6 | 431 |
+| noise, leakage | tt, ss_cold, ff_hot | .noise and .op | 12 |
+| faults | hold_cap_decimal (noise), pump_cap_length (power) | | 188 |
+
+A whole-circuit cycle costs 10 to 15 CPU s alone and 43 to 50 CPU s in CI, where about twelve
+simulations share the 8 logical cores (`doc/notes/whole_circuit.md`). The function bench (two decks
+of 192 cycles) serves the rows at typical and at every corner, so in CI it would run at three
+corners; it runs outside CI by `make function`.
+
+The planted fault hold_cap_decimal (a hold capacitor a tenth of its size) moves the noise row from
+met to missed. The planted fault pump_cap_length did not move the power row and stands in
+`signoff/pending` as a listed miss.
 
 ## Documents
 

@@ -40,22 +40,22 @@ Every gap is taken between 50% crossings of the switch gates (0.5·vdd, also for
 | gap_hi_lo_ns | break-before-make between the lo and hi gates of bits 0 and 7, both convert edges |
 | rst_ramp_ns | rst from 80% to 20% at the end of reset |
 
-Schematic, `signoff sim signoff/toboggan_bias.toml phase_gen --corner C` on the cells of commit 27f76fd, with the bench's own `.temp` taken out (see below). The machine ran five other simulations at the same time, so the CPU seconds are high.
+Schematic, the CI run of commit af47451 (cells with 3 fF of wire on the phase_gen sense nodes and outputs). The run shared the machine with about twelve other simulations, so the CPU seconds are high.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gap_dmx_rst_ns | 22.10 | 26.44 | 22.86 |
-| latch_margin_ns | 22.10 | 26.44 | 22.86 |
-| gap_dmx_plate_ns | 20.84 | 27.17 | 21.61 |
-| gap_rst_smp_ns | 1.70 | 2.37 | 1.83 |
-| gap_rst_dummy_ns | 1.47 | 2.00 | 1.67 |
-| gap_smp_cnv_ns | 0.50 | 0.85 | 0.35 |
-| gap_cnv_share_ns | 0.50 | 0.85 | 0.34 |
-| gap_hi_lo_ns | 0.20 | 0.35 | 0.006 |
-| rst_ramp_ns | 6.60 | 7.43 | 7.11 |
-| cpu_s (2.3 us) | 96.7 | 88.8 | 90.7 |
+| gap_dmx_rst_ns | 22.17 | 26.66 | 22.74 |
+| latch_margin_ns | 22.17 | 26.66 | 22.74 |
+| gap_dmx_plate_ns | 22.71 | 27.60 | 23.09 |
+| gap_rst_smp_ns | 2.05 | 3.17 | 2.03 |
+| gap_rst_dummy_ns | 1.78 | 2.72 | 1.84 |
+| gap_smp_cnv_ns | 0.57 | 0.97 | 0.40 |
+| gap_cnv_share_ns | 0.53 | 0.90 | 0.37 |
+| gap_hi_lo_ns | 0.20 | 0.35 | 0.14 |
+| rst_ramp_ns | 6.65 | 7.46 | 6.99 |
+| cpu_s (2.3 us) | 149.4 | 147.4 | 134.8 |
 
-The gaps are rows of `signoff/toboggan_bias.toml` (gap_dmx_rst, gap_dmx_plate, gap_rst_smp, gap_smp_cnv, gap_cnv_share and gap_hi_lo, at least 2 ns each). gap_rst_smp_ns misses at tt and ff_hot, and gap_smp_cnv_ns, gap_cnv_share_ns and gap_hi_lo_ns miss at every corner. gap_rst_dummy_ns is printed only, because the reset dummies were taken out.
+The gaps are rows of `signoff/toboggan_bias.toml` (gap_dmx_rst, gap_dmx_plate, gap_rst_smp, gap_smp_cnv, gap_cnv_share and gap_hi_lo, at least 2 ns each). gap_dmx_rst, gap_dmx_plate and gap_rst_smp are met at every corner, gap_rst_smp by only 34 ps at ff_hot. gap_smp_cnv_ns, gap_cnv_share_ns and gap_hi_lo_ns miss at every corner. On 27f76fd, before the wire load on the phase_gen outputs, gap_rst_smp_ns read 1.70 and 1.83 ns at tt and ff_hot. gap_rst_dummy_ns is printed only, because the reset dummies were taken out.
 
 The demux gaps come from the hv NOR, whose series pMOS stack rises slowly, and the reset-to-sampling gap from the weak rst ramp. The other three gaps are a sense gate and one or two gates into small loads, 0.1 to 0.6 ns. Note that the sampling switch and the bottom-plate switches share no node, so only gap_rst_smp_ns and gap_hi_lo_ns are non-overlap of switches on one node. We tried weak output stages on smp and smpb (0.15/6 um and 0.45/6 um), which brought gap_rst_smp_ns to 7.4 ns and gap_cnv_share_ns to 4.2 ns at tt, but gap_smp_cnv_ns stayed at 1.2 ns, the cycle cost rose by about half and the ff_hot run stopped with 'timestep too small' (see below). Getting 2 ns at ff_hot from ordinary gates takes about 150 minimum inverters (12 ps each at ff_hot), so the remaining gaps need either slow output stages, which cost simulation time, or a looser rule for switches that share no node.
 

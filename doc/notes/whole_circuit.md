@@ -92,3 +92,18 @@ The static deck at ss_cold (stop at 29.09 us in the CI run of aeb0b40) and the o
 ## Stop left after the wire-load fix
 
 The short droop bench at ff_hot on 6f2d9f0 (with the wire load on the phase_gen sense nodes and outputs) still stopped in its low deck, at 5.759 us, 9 ns after a falling clock edge as the reset switch opens, with 'timestep too small' on node `clk`. This is the same point in the cycle as the settle stop at tt (9.760 us) and the first charge stop at ff_hot (1.759 us). The fix carried settle and start-up at tt and the charge bench at ff_hot to their ends, but it does not cure the stop in every deck, and the device that gives the first NaN is still not found.
+
+The CI run of af47451 (the same cells) met the same stop again, and in more decks:
+
+| Deck | Corner | Stop |
+|---|---|---|
+| droop, low | ff_hot | 5.759 us, the same time as the run by hand |
+| static, below | tt | 4.548 us |
+| static, above | ss_cold | 3.051 us |
+| static, below | ss_cold | 12.591 us |
+| power, under the pump_cap_length fault | tt | 4.060 us |
+
+Every one names node `clk` and ends with a 2.5e-21 s step. The same deck stops at the same time on a rerun, so the stops are repeatable for a given netlist and setting, and they move when anything in the netlist or the print step changes.
+
+We read the OSDI load routine of ngspice (`src/osdi/osdiload.c` in a public copy of the ngspice repository, not the source of the installed ngspice 45). It evaluates every OSDI device, and so every PSP transistor of the kit, at the node voltages of the previous Newton iterate (`prev_solve = CKTrhsOld`). The routine has no branch for the first solve of a new or retried step (MODEINITPRED), where the SPICE3 built-in devices extrapolate their voltages from the accepted states, so after a failed solve, when the transient loop cuts the step by 8 and solves again, an OSDI device starts from the failed iterate. We did not read the built-in device code or the transient loop of ngspice 45 itself. This fits the retries seen with `set ngdebug`, which stay NaN down to 2.5e-21 s, where the capacitors alone would hold every node. We take this as evidence that the stop is ngspice's failure to recover from one bad Newton iterate, and the droop row stands in `signoff/pending` under a 'tool:' reason. Two things are not shown: which device evaluation gives the first NaN, and a setting that carries every deck to its end.
+
