@@ -107,3 +107,14 @@ Every one names node `clk` and ends with a 2.5e-21 s step. The same deck stops a
 
 We read the OSDI load routine of ngspice (`src/osdi/osdiload.c` in a public copy of the ngspice repository, not the source of the installed ngspice 45). It evaluates every OSDI device, and so every PSP transistor of the kit, at the node voltages of the previous Newton iterate (`prev_solve = CKTrhsOld`). The routine has no branch for the first solve of a new or retried step (MODEINITPRED), where the SPICE3 built-in devices extrapolate their voltages from the accepted states, so after a failed solve, when the transient loop cuts the step by 8 and solves again, an OSDI device starts from the failed iterate. We did not read the built-in device code or the transient loop of ngspice 45 itself. This fits the retries seen with `set ngdebug`, which stay NaN down to 2.5e-21 s, where the capacitors alone would hold every node. We take this as evidence that the stop is ngspice's failure to recover from one bad Newton iterate, and the droop row stands in `signoff/pending` under a 'tool:' reason. Two things are not shown: which device evaluation gives the first NaN, and a setting that carries every deck to its end.
 
+
+After the CI run, the low droop deck of that run was cut to its first 8 us and run four ways by hand, each alone in its folder:
+
+| Setting | Result | CPU s |
+|---|---|---|
+| as in CI (gear, 2 ns maximum step) | stopped at 5.75922 us again | 251 |
+| gmin 1e-11 | stopped at 5.75922 us | 252 |
+| 1 ns maximum step | ran to 8 us | 381 |
+| trap integration | ran to 8 us | 273 |
+
+Trap integration ran past the stop at about the cost of gear. It has not been through `make solver-check` and has not run the other decks, so the setting stays as it is for now. Trap is the first candidate for the next solver change.
