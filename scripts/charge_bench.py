@@ -242,7 +242,7 @@ def main():
     header, netlist, folder = wholecircuit.signoff_paths("charge_bench")
     try:
         trim = committed_trim(TRIM_FILE)
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        vdd = wholecircuit.corner_vdd()
         with open(netlist) as handle:
             probed, probes = insert_probes(handle.read())
         os.makedirs(folder, exist_ok=True)

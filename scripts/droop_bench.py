@@ -59,16 +59,14 @@ def main():
     header, netlist, folder = wholecircuit.signoff_paths("droop_bench")
     try:
         trim = static_bench.committed_trim()
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        vdd = wholecircuit.corner_vdd()
         decks = {case: deck(case, trim, header, netlist, vdd) for case in CASES}
         logs = wholecircuit.run_decks(decks, folder, at_once=2)
         result = figures(logs)
         cpu = sum(measure.cpu_seconds(text) for text in logs.values())
     except (wholecircuit.DeckError, measure.MeasureError, OSError) as error:
         sys.exit(f"droop_bench: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu:.6g}")
+    wholecircuit.print_figures(result, cpu)
 
 
 if __name__ == "__main__":

@@ -52,15 +52,13 @@ def main():
     header, netlist, folder = wholecircuit.signoff_paths("power_bench")
     try:
         trim = static_bench.committed_trim()
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        vdd = wholecircuit.corner_vdd()
         logs = wholecircuit.run_decks({"power": deck(trim, header, netlist, vdd)}, folder, at_once=1)
         result = figures(logs["power"])
         cpu = measure.cpu_seconds(logs["power"])
     except (wholecircuit.DeckError, measure.MeasureError, OSError) as error:
         sys.exit(f"power_bench: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu:.6g}")
+    wholecircuit.print_figures(result, cpu)
 
 
 if __name__ == "__main__":

@@ -64,16 +64,14 @@ def main():
     header, netlist, folder = wholecircuit.signoff_paths("settle_bench")
     try:
         trim = static_bench.committed_trim()
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        vdd = wholecircuit.corner_vdd()
         decks = {"step": step_deck(trim, header, netlist, vdd), "settled": settled_deck(trim, header, netlist, vdd)}
         logs = wholecircuit.run_decks(decks, folder, at_once=2)
         result = figures(logs["step"], logs["settled"])
         cpu = sum(measure.cpu_seconds(text) for text in logs.values())
     except (wholecircuit.DeckError, measure.MeasureError, OSError) as error:
         sys.exit(f"settle_bench: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu:.6g}")
+    wholecircuit.print_figures(result, cpu)
 
 
 if __name__ == "__main__":

@@ -71,9 +71,7 @@ def main():
         cpu = measure.cpu_seconds(logs["startup"])
     except (wholecircuit.DeckError, measure.MeasureError, OSError) as error:
         sys.exit(f"startup_bench: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu:.6g}")
+    wholecircuit.print_figures(result, cpu)
 
 
 if __name__ == "__main__":

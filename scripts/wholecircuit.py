@@ -18,6 +18,26 @@ def signoff_paths(tool):
         raise SystemExit(f"{tool}: {missing} is not set")
 
 
+def corner_vdd():
+    """Supply of the corner that signoff runs, from SIGNOFF_VDD."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise DeckError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise DeckError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not 0.5 < vdd < 2.0:
+        raise DeckError(f"SIGNOFF_VDD of {vdd} V is outside any corner")
+    return vdd
+
+
+def print_figures(result, cpu):
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu:.6g}")
+
+
 def run_decks(decks, folder, at_once=2):
     """Runs each deck in its own folder, at_once of them side by side; returns the logs."""
     spiceinit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
@@ -133,6 +153,18 @@ def select_source(net, waveform):
     return [f"V{net} {net}_s 0 {waveform}", f"R{net} {net}_s {net} 1k", f"C{net} {net} 0 20f"]
 
 
+def select_sources(steps, waveform):
+    """A source for every select pin: steps are select_levels dicts, waveform turns levels into a PWL."""
+    lines = []
+    for net in steps[0]:
+        levels = [step[net] for step in steps]
+        if all(levels) or not any(levels):
+            lines += select_source(net, f"{{vdd*{int(levels[0])}}}")
+        else:
+            lines += select_source(net, waveform(levels))
+    return lines
+
+
 def circuit_lines(title, codes, trim, header, netlist, supply_ramp=True, reference_ladder=True):
     """Sources, the whole circuit, output loads and the reference ladder, selects in the round robin."""
     if not codes or len(codes) > 4 or any(not 0 <= code <= 4095 for code in codes):
@@ -143,12 +175,7 @@ def circuit_lines(title, codes, trim, header, netlist, supply_ramp=True, referen
     idle = dict.fromkeys(select_levels(None, 0), False)
     per_slot = [idle if code is None else select_levels(slot, code) for slot, code in enumerate(slots)]
     lines = source_lines(title, header, netlist, supply_ramp)
-    for net in per_slot[0]:
-        levels = [slot[net] for slot in per_slot]
-        if all(levels) or not any(levels):
-            lines += select_source(net, f"{{vdd*{int(levels[0])}}}")
-        else:
-            lines += select_source(net, slot_pwl(levels))
+    lines += select_sources(per_slot, slot_pwl)
     lines += dut_lines(trim, reference_ladder)
     return lines
 
@@ -228,12 +255,7 @@ def scheduled_lines(title, phases, trim, header, netlist):
     per_phase = [select_levels(channel, code) for _, channel, code in phases]
     starts = [cycle for cycle, _, _ in phases]
     lines = source_lines(title, header, netlist, supply_ramp=False)
-    for net in per_phase[0]:
-        levels = [phase[net] for phase in per_phase]
-        if all(levels) or not any(levels):
-            lines += select_source(net, f"{{vdd*{int(levels[0])}}}")
-        else:
-            lines += select_source(net, phase_pwl(levels, starts))
+    lines += select_sources(per_phase, lambda levels: phase_pwl(levels, starts))
     lines += dut_lines(trim, reference_ladder=False)
     return lines
 

@@ -20,4 +20,5 @@ def failing_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     return tmp_path / "run"

@@ -135,3 +135,19 @@ def test_start_lines_set_inner_nodes_and_release_the_holds():
     assert "v(xdut.vpp)=1.9300" in text and "v(xdut.xhold.xch3.enb)=1.9300" in text
     assert "Shold_start2 hold_start2 out2 release 0 hold_switch" in text and "out0" not in text
     assert "Vrelease release 0 PWL(0 1 1000n 1 1001n 0)" in text
+
+
+@pytest.mark.parametrize("text, expected", [("1.08", 1.08), ("1.32", 1.32)])
+def test_corner_vdd_reads_the_corner(monkeypatch, text, expected):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    assert wholecircuit.corner_vdd() == expected
+
+
+@pytest.mark.parametrize("text", [None, "", "1.2V", "12"])
+def test_corner_vdd_missing_or_garbled_fails(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(wholecircuit.DeckError):
+        wholecircuit.corner_vdd()
