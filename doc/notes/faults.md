@@ -9,4 +9,4 @@ Each planted fault is a patch under `tests/faults/` that `signoff run` applies t
 
 ## A pump capacitor that moves no power
 
-The pump_cap_length patch was written on the idea that a larger pump capacitor is charged and emptied every cycle and so draws more supply current. A flying capacitor of a charge pump keeps its charge from cycle to cycle, and its plates move together, so a larger one adds little supply current. In the CI run of 01b1e91 the power row stayed met under the patch. In the CI run of af47451 the patched short power deck stopped with 'timestep too small' at 4.060 us, so it gave no figure. The false sentence about charging was taken out of the patch. The patch stays in as a listed miss, and hold_cap_decimal was added as the circuit fault that CI gates on.
+The pump_cap_length patch was written on the idea that a larger pump capacitor is charged and emptied every cycle and so draws more supply current. A flying capacitor of a charge pump keeps its charge from cycle to cycle, and its plates move together, so a larger one adds little supply current. In the CI run of 01b1e91 no item of the power row went from pass to fail under the patch, and the part of that output kept here does not say whether the patched deck gave a figure. In the CI run of af47451 the patched short power deck stopped with 'timestep too small' at 4.060 us, so it gave no figure. The false sentence about charging was taken out of the patch. The patch stays in as a listed miss, and hold_cap_decimal was added as the circuit fault that CI gates on.
