@@ -116,11 +116,13 @@ is not met yet, and every part of the specification that is not built yet, stand
 `signoff/pending` with its reason. CI (`.ci/run`) runs the tests and the whole sign-off and prints
 that list.
 
-The last full CI run ran on commit af47451, on a clean clone with an empty HOME. It passed the
+The figures above come from the full CI run on commit af47451, on a clean clone with an empty HOME. It passed the
 unit tests and ended with `SIGNOFF OPEN` (exit 0): every item that failed stands in
 `signoff/pending`. It took 2780 s on 8 logical cores, over the 40 minutes that CI may take, and
-its benches used about 26,100 CPU s against 12,000. Each bench prints its own CPU seconds as
-`cpu_s`. In that run:
+its benches used about 26,100 CPU s against 12,000. The last full CI run, on commit b52a592 (the
+same decks, with shared code in the bench scripts), gave the same figures and the same verdict,
+`SIGNOFF OPEN` (exit 0), in 2431 s and about 22,700 CPU s. Each bench prints its own CPU seconds as
+`cpu_s`. In the run of af47451:
 
 | Bench | Corners | Whole-circuit cycles a deck | CPU s |
 |---|---|---|---|
