@@ -172,6 +172,8 @@ echo "raw c_top_high $c_top_high_value"
 echo "raw c_unit $c_unit_value"
 echo "raw c_bridge $c_bridge_value"
 echo "raw c_trim $c_trim_value"
+* CPU seconds of this ngspice process from /proc (its own 'Total analysis time' is elapsed time).
+shell cat /proc/self/stat | xargs -n1 | sed -n -e 4p | xargs ps --no-headers -o ppid -p | xargs -I P cat /proc/P/stat | xargs -n1 | sed -n -e 14p -e 15p | paste -sd+ | bc | xargs -I T echo T / 100 | bc -l | xargs printf %.2f | xargs echo raw ngspice_cpu_s
 rusage all
 .endc
 .end

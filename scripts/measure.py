@@ -7,7 +7,10 @@ import sys
 
 BOLTZMANN = 1.380649e-23
 RAW = re.compile(r"^raw\s+(\S+)\s+(\S+)\s*$")
-CPU = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+# ngspice's own 'Total analysis time' is elapsed time, which grows with the load on the
+# machine; the CPU seconds of the ngspice process come from its rusage (wholecircuit.run_decks)
+# or from /proc (the plain decks), on a line of their own.
+CPU = re.compile(r"^raw ngspice_cpu_s ([0-9.eE+-]+)\s*$", re.M)
 FLATNESS_PCT = 1.0
 
 
@@ -44,8 +47,11 @@ def need(values, *names):
 def cpu_seconds(text):
     found = CPU.findall(text)
     if not found:
-        raise MeasureError("no analysis time in the log")
-    return sum(float(value) for value in found)
+        raise MeasureError("no ngspice CPU time in the log")
+    try:
+        return sum(float(value) for value in found)
+    except ValueError:
+        raise MeasureError(f"garbled ngspice CPU time in {found}") from None
 
 
 # IDEAL TRANSFER

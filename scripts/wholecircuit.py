@@ -66,8 +66,11 @@ def run_decks(decks, folder, at_once=2):
 
 
 def _finish(job, logs):
+    """Waits for one deck; appends the CPU seconds of its ngspice process, user and system, to its log."""
     name, work, process, log = job
-    code = process.wait()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = code = os.waitstatus_to_exitcode(status)
+    log.write(f"raw ngspice_cpu_s {usage.ru_utime + usage.ru_stime:.3f}\n")
     log.close()
     with open(os.path.join(work, "run.log")) as handle:
         text = handle.read()

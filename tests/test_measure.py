@@ -13,7 +13,7 @@ LINEAR_TAPS = [k / 16.0 for k in range(17)]
 
 def raw(**values):
     return "\n".join(f"raw {name} {value}" for name, value in values.items()) + \
-        "\nTotal analysis time (seconds) = 12.5\n"
+        "\nraw ngspice_cpu_s 12.5\n"
 
 
 def function_log(held, codes, dmx_fall=10.0e-6, latch_open=10.004e-6):
@@ -101,7 +101,7 @@ def test_function_garbled_value_fails():
 
 
 def test_missing_cpu_time_fails():
-    text = function_log([0.1], [100]).replace("Total analysis time (seconds) = 12.5", "")
+    text = function_log([0.1], [100]).replace("raw ngspice_cpu_s 12.5", "")
     with pytest.raises(measure.MeasureError):
         measure.figures_for("function", text)
 

@@ -1,9 +1,11 @@
 import os
+import re
 import sys
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
 import static_bench  # noqa: E402
 import trim_search  # noqa: E402
 import wholecircuit  # noqa: E402
@@ -151,3 +153,57 @@ def test_corner_vdd_missing_or_garbled_fails(monkeypatch, text):
         monkeypatch.setenv("SIGNOFF_VDD", text)
     with pytest.raises(wholecircuit.DeckError):
         wholecircuit.corner_vdd()
+
+
+# CPU TIME
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import resource, sys, time
+start = time.process_time()
+while time.process_time() - start < 0.3:
+    pass
+time.sleep(0.4)
+print("Total analysis time (seconds) = 0.7")
+own = resource.getrusage(resource.RUSAGE_SELF)
+print(f"fake own cpu {own.ru_utime + own.ru_stime:.4f}")
+sys.exit(1 if "fail" in open(sys.argv[2]).read() else 0)
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    tool = bin_dir / "ngspice"
+    tool.write_text(FAKE_NGSPICE)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("* kit init\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+
+
+def test_run_decks_logs_process_cpu_not_elapsed_time(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    logs = wholecircuit.run_decks({"a": "* deck a\n", "b": "* deck b\n"}, str(tmp_path / "run"), at_once=2)
+    for text in logs.values():
+        cpu = measure.cpu_seconds(text)
+        own = float(re.search(r"^fake own cpu (\S+)", text, re.M).group(1))
+        # 0.3 s of work (plus interpreter start-up) and 0.4 s of sleep: the process's own
+        # CPU time, not the 0.7 s that the log claims
+        assert own >= 0.3
+        assert cpu == pytest.approx(own, abs=0.05)
+
+
+def test_run_decks_fails_on_a_failed_deck(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(wholecircuit.DeckError):
+        wholecircuit.run_decks({"a": "* deck a\n", "b": "* fail\n"}, str(tmp_path / "run"), at_once=1)
+
+
+def test_cpu_seconds_missing_or_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.cpu_seconds("Total analysis time (seconds) = 12.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.cpu_seconds("raw ngspice_cpu_s 1.2.3\n")
+    assert measure.cpu_seconds("raw ngspice_cpu_s 2.5\nraw ngspice_cpu_s 1.5\n") == pytest.approx(4.0)
