@@ -18,7 +18,7 @@ def deck_log(writes, offsets_uv, cpu=400.0, cycles=200, dmx_fall=95.5e-6, latch_
     for index, ((channel, code), offset) in enumerate(zip(writes, offsets_uv)):
         held = measure.ideal_voltage(code, LINEAR_TAPS) + offset * 1e-6
         lines += [f"raw output{index} {channel}", f"raw code{index} {code}", f"raw held{index} {held}"]
-    lines.append(f"Total analysis time (seconds) = {cpu}")
+    lines.append(f"raw ngspice_cpu_s {cpu}")
     return "\n".join(lines) + "\n"
 
 
@@ -55,7 +55,7 @@ def test_missing_output_or_garbled_value_fails():
     with pytest.raises(measure.MeasureError):
         function_bench.deck_figures(text.replace("raw cycles 200", "raw cycles 2x0"))
     with pytest.raises(measure.MeasureError):
-        function_bench.deck_figures(text.replace("Total analysis time (seconds) = 400.0", ""))
+        function_bench.deck_figures(text.replace("raw ngspice_cpu_s 400.0", ""))
 
 
 # DECKS
@@ -104,3 +104,35 @@ def test_solver_check_largest_change():
     assert solver_check.largest_change_uv([0.50001, 0.7], [0.5, 0.70003]) == pytest.approx(30.0, abs=1e-3)
     with pytest.raises(measure.MeasureError):
         solver_check.largest_change_uv([0.5], [0.5, 0.6])
+
+
+# CORNERS
+
+def test_run_at_refuses_only_corners_outside_its_list():
+    assert function_bench.refused("tt", "tt") is None
+    assert function_bench.refused("", "ss_cold") is None
+    assert "tt only" in function_bench.refused("tt", "ss_cold")
+    assert function_bench.refused("tt,ff_hot", "ff_hot") is None
+    assert "ss_cold" in function_bench.refused("tt,ff_hot", "ss_cold")
+
+
+def test_refused_corner_exits_non_zero_before_any_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        function_bench.main(["--run-at", "tt"])
+    assert "tt only" in str(stop.value.code)
+
+
+def test_missing_corner_exits_non_zero(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        function_bench.main(["--run-at", "tt"])
+    assert "SIGNOFF_CORNER" in str(stop.value.code)
+
+
+def test_decks_write_four_distinct_channels_inside_the_run():
+    channels = [channel for writes in function_bench.DECKS.values() for channel, _ in writes]
+    assert sorted(channels) == [0, 1, 2, 3]
+    # the window lies after the burst, which ends at 35.5 us
+    assert function_bench.STOP_NS - function_bench.WINDOW_NS >= 35500
