@@ -118,3 +118,82 @@ After the CI run, the low droop deck of that run was cut to its first 8 us and r
 | trap integration | ran to 8 us | 273 |
 
 Trap integration ran past the stop at about the cost of gear. It has not been through `make solver-check` and has not run the other decks, so the setting stays as it is for now. Trap is the first candidate for the next solver change.
+
+## CPU seconds were elapsed seconds
+
+The benches took their `cpu_s` from ngspice's 'Total analysis time', which is elapsed time, not
+CPU time. Sixteen copies of a five-stage PSP ring oscillator run at once on the 8 cores each
+reported 24 to 32 s of 'Total analysis time' and 8 to 12 s of user CPU time (`/usr/bin/time`),
+against 10.5 s for one copy alone. The 43 to 50 CPU s a cycle and the 22,700 to 26,100 CPU s of
+the earlier CI runs were therefore sums of elapsed times, inflated by as many simulations as shared
+the machine (signoff ran about eight bench and corner jobs at once, each with up to three decks).
+`wholecircuit.run_decks` now takes the user and system time of each ngspice process from its
+rusage (`os.wait4`) and writes it to the log as `raw ngspice_cpu_s`, which `measure.cpu_seconds`
+reads; the noise deck reads its own from /proc, as the phase_gen deck already did. A unit test
+runs a fake ngspice that works 0.3 s and sleeps 0.4 s and checks that 0.3 s, not 0.7 s, is read.
+
+## The first NaN, found
+
+The short droop bench at ff_hot with trap integration and a 5 ns maximum step stopped in its high
+deck at 259.305 ns, 9.3 ns after the first falling clock edge, as the reset switch opens. A 400 ns
+copy of that deck stops at the same time in about 25 s, which made it a quick case to take apart.
+With method gear, KLU, pivrel 0.1, pivtol 1e-9 or itl4 100 in place of the setting it stopped at
+the same 259.305 ns; with a 2 ns maximum step, or with xmu 0.2, it ran through 400 ns.
+
+`scripts/first_nan.py` runs such a deck under gdb with a small preloaded library that, after a
+set number of seconds, unmasks the invalid-operation trap of the floating-point unit, so the first
+operation that makes a NaN after the set-up stops the run. On this deck (armed after 14 s) it
+gave:
+
+- the first NaN comes from `log(-3.59)` inside `eval_0` of the kit's `psp103.osdi`, for the
+  instance `xdut.xhold.xch2.xmsn_p` (an sg13_hv_pmos of the channel 2 level shifter, which is not
+  switching at that time), at 259.428 ns;
+- the node voltages at which the OSDI devices were being evaluated (the iterate after the
+  simulation time in ngspice's OsdiSimInfo on the stack) put 170 of the 556 named nodes beyond
+  5 V, up to -9.4e9 V, and internal nodes beyond 1e80 V. The largest are the phase_gen nodes of the
+  self-timed chain that the reset opening starts: `smp_drop_n`, `dmx_n`, `share_n`, `share_1`,
+  `smp`, the stack nodes of the smp_drop and dmx_gate NANDs, the sampling gate of dac_core, `dmx`
+  and `cnv_seen_n`.
+
+The same instance swept alone over -40 to +40 V on every terminal (DC and fast transient ramps)
+makes no NaN; at 1e6 V it makes one elsewhere in eval_0. So the model itself is sound at every
+bias that the circuit can reach, and the NaN is the model evaluated at a Newton iterate that has
+already run away. Newton runs away on the first attempt at a step that enters the self-timed chain
+(sense, NAND, inverter stages that follow one another within about a nanosecond) from the slow
+reset ramp, where the step has grown toward the maximum step. A simulator should then cut the step
+and start again from the last accepted solution, at which every node lies within the rails; the
+retries here all start from the runaway iterate (the OSDI load reads the previous iterate, as
+above) and stay NaN down to a 6.25e-21 s step. What is the kit's or ngspice's: the PSP model has no
+guard against iterates of 1e9 V, and ngspice's OSDI retries do not start from the accepted
+solution. What is the design's: a self-timed chain that fires from a slow ramp is where the first
+attempt fails, so a smaller maximum step makes such failures rarer but does not rule them out.
+
+A second case points the same way. The static ss_cold above deck with trap integration and a 2 ns
+maximum step stopped at 10.5902 us, 90 ns after a rising clock edge; a copy cut to end there and
+run under `scripts/first_nan.py` gave the first NaN in `eval_0` of `psp103.osdi` for
+`xdut.xhold.xch3.xmla_n` (a level-shifter device of channel 3, not switching) at 10.5907 us, with
+1819 of the 3665 iterate values wild. The largest named ones were hold_bank nodes (`postb`,
+`posts`, `armed`, `armeds`, and the sink and gate nodes of channels 0, 2 and 3) up to 1e57 V, and
+internal nodes up to 4.5e60 V. Again the evaluated device is a bystander and the iterate has run
+away before any device returned NaN.
+
+## The setting that carries the decks
+
+Where the step taken into such an event is small enough, the first attempt converges and no NaN
+arises. Runs by hand on the static ss_cold above deck (32 us, schematic, cells of c1242b0):
+
+| Setting | Result |
+|---|---|
+| gear, 2 ns maximum step (the old setting) | stopped at 3.0506 us, as in CI |
+| trap, 5 ns | stopped at 9.7579 us |
+| trap, 2 ns | stopped at 10.5902 us |
+| trap, 2 ns, xmu 0.2 | stopped at 12.0922 us |
+| trap, 1 ns | ran to the end |
+| trap, 0.5 ns | ran to the end |
+| gear, 1 ns | ran to the end |
+
+The three that ran through held the four channels within 1 uV of one another (497.857, 498.115,
+498.410 and 498.667 mV). Gear with a 1 ns maximum step is now the setting of every transient
+bench; its qualification is in `doc/notes/solver.md`. A smaller step makes the runaway rarer but,
+as above, does not rule it out, so the CI run of this setting is what shows whether every deck now
+reaches its end.
