@@ -182,24 +182,26 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
    * - R18
      - Whole-circuit runs stop with the solution NaN, and the stop moves with round-off.
      - serious
-     - The stops came where a slow ramp drove a high-gain stage into a node with no wire load.
-       Every internal logic node now carries an estimated 3 fF. Stops remain in the droop and
-       static decks, where ngspice does not recover from one NaN Newton solve
+     - Every internal logic node carries an estimated 3 fF. ``scripts/first_nan.py`` traps the
+       first NaN: a PSP device that is not switching, evaluated at a Newton iterate that has
+       already run away at a fast self-timed edge, from which ngspice's retries do not recover.
+       A 0.5 ns maximum step carries the decks that stopped with 1 and 2 ns
        (``doc/notes/whole_circuit.md``).
      - every transient bench runs to its end at every corner in CI, or stands in
-       ``signoff/pending``
+       ``signoff/pending``; ``tests/test_first_nan.py`` for the tool's own parsing
    * - R19
      - Held values move +32 uV (trtol 3) and +110 uV (trtol 10) against the default settings.
      - serious
      - One solver setting for every transient bench: gear, reltol 1e-4, the default trtol,
-       rshunt 1e12 and a 2 ns maximum step.
+       rshunt 1e12 and a 0.5 ns maximum step.
      - ``make solver-check`` against trtol 1, reltol 1e-5 and a halved step at every corner
        (``doc/notes/solver.md``)
    * - R20
      - A cycle costs 8 to 10 CPU seconds, and the function bench took 66 minutes of CI.
      - serious
-     - Phases from gate delays, no starved delays, and the function bench as two decks of two
-       channels side by side.
+     - Phases from gate delays, no starved delays, and the function bench as four decks of one
+       written channel side by side. Bench CPU seconds are read from each ngspice process, since
+       ngspice's own analysis time is elapsed time.
      - ``function.cpu_s_per_cycle``; CI time in the README
    * - R21
      - phase_gen's one-shot is a 1.5 Mohm rppd with 10 um starved devices whose delays spread
@@ -247,8 +249,9 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
    * - R28
      - A solver check at typical alone misses the ss_cold stop.
      - serious
-     - The check runs at every corner. The setting is not qualified yet: one held value moves
-       364 uV at tt and one 114 uV at ff_hot (``doc/notes/solver.md``).
+     - The check runs at every corner. The setting is not qualified yet: at ff_hot 0xFA0 moves
+       27 uV against the reference, from reltol, and every other value agrees within 6.2 uV
+       (``doc/notes/solver.md``).
      - ``make solver-check``
    * - R29
      - vpp at 1.8 vdd is 1.94 V at ss_cold, short of what an hv switch at 1.06 V needs.

@@ -83,7 +83,7 @@ def _finish(job, logs):
 # One setting for every transient bench, qualified against a converged reference by
 # scripts/solver_check.py (doc/notes/solver.md).
 TRAN_STEP_NS = 10
-MAX_STEP_NS = 1
+MAX_STEP_NS = 0.5
 
 
 def tran_line(stop_ns, max_step_ns=MAX_STEP_NS):
