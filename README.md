@@ -56,9 +56,9 @@ The solver setting of every transient bench is not qualified yet. `make solver-c
 held value by 364 uV at tt and one by 114 uV at ff_hot against a converged reference, while the
 other ten agreed within 8 uV (`doc/notes/solver.md`).
 
-The span trim code is still 5. The trim search was run again on the new cells at tt but stopped at
-its 20 minute limit on a full machine before it printed a code, so the search of these cells is
-not done (`make trim`, now with a 60 minute limit).
+The span trim code is 9. `make trim` found it on the cells of 0bdd210 at tt (schematic): the span
+error at fine code 255 of segment 7 is +1262 uV at trim code 0 and -3045 uV at trim code 31, which
+puts the zero at 9.085. The code 5 that the benches used before came from the first cut.
 
 ## Pins
 
@@ -98,10 +98,12 @@ make test         # unit tests of the sequencer and of the measurement code
 ```
 
 `make bench BENCH=settle CORNER=tt` runs any bench of the sign-off configuration at one corner,
-and `make signoff` runs the whole sign-off. The function bench, the span trim search and the
-solver check live in `benches/design.toml` and do not run in CI: `make function` runs the function
-bench, `make trim` the trim search at tt, and `make solver-check` compares the solver setting of
-every transient bench with a converged reference at every corner (`doc/notes/solver.md`).
+and `make signoff` runs the whole sign-off. In CI the function bench runs at tt only. `make
+function CORNER=ss_cold` runs it at any corner from `benches/design.toml`, where the span trim
+search and the solver check also live: `make trim` runs the trim search at tt, and `make
+solver-check` compares the solver setting of every transient bench with a converged reference at
+every corner (`doc/notes/solver.md`). `scripts/first_nan.py` finds the device and the Newton
+iterate of the first NaN in a deck that stops (`doc/notes/whole_circuit.md`).
 `make switch-table` prints the switch device table behind the switch choices
 (`doc/notes/switch_devices.md`).
 
