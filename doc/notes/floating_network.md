@@ -87,6 +87,38 @@ The first cut carried about 65 fF and drifted +0.57% and −0.77%. To split the 
 | sampling switch (2.7 fF per um of width) | 5.5 |
 | span trim, five slices | 4.0 |
 
+## Attempt with hv reset switches, not in the cells
+
+We tried each reset switch as a minimum sg13_hv nMOS (0.3/0.45 um) gated from `vpp` through its
+own level shifter, beside a short lv pMOS on rstb (0.7 um on the top plate, 0.5 um on `lsb`). The
+design and its runs are kept on the branch `helper-leak2` (cells of c5fb00f, notes of 3029500).
+Schematic, `signoff sim signoff/toboggan_bias.toml BENCH --corner C` on that branch:
+
+| Figure | lv reset (575b68c) | hv reset (c5fb00f) |
+|---|---|---|
+| leakage at ff_hot, low / mid / high (pA) | 712.5 / 32.5 / 99.7 | -7.8 / 36.5 / 92.7 |
+| reset groups at ff_hot and vlo = 0 V (pA) | 492.5 and 221.6 | -3.9 and -2.3 |
+| non-MIM capacitance at mid level, tt (fF) | 48.0 | 45.4 |
+| gap_rst_smp_ns, tt / ss_cold / ff_hot | 2.051 / 3.167 / 2.036 | 2.114 / 3.273 / 2.092 |
+| charge bench at tt, fixed point vlo0 / mid / top (uV) | 205.8 / 288.8 / 408.4 | 75.2 / 680.4 / 376.8 |
+| startup.vpp_ratio at ff_hot | 1.809 | 1.764 |
+
+The hv reset takes the reset groups off the leakage line, but it is not in the cells, for two
+reasons:
+
+- The shifters draw 45 fC a cycle from `vpp` at ff_hot, and the pump loses about 1.4 mV of `vpp`
+  for each fC, so the start-up row falls to 1.764 against 1.8. Any reset gated from `vpp` needs a
+  stronger gate_pump first.
+- The mid-scale fixed point at tt rises to 680 uV, over the 490 uV function limit, partly from the
+  new reset charge and partly from the smaller C_T under a trim code found for the old one.
+
+Even with the hv reset, ff_hot misses the line at the high level, where the demux side in
+hold_bank gives 63.8 pA and the span trim 23.9 pA. An lv-only reset cannot meet it either, since
+the lv nMOS leaks about 0.25 nA per um at vlo = 0 V and a switch narrow enough would not finish
+the reset at mid-scale at ss_cold. Note that the phase_gen bench measures gap_rst_smp_ns on rst,
+rstb, smp and smpb, and with switch gates behind level shifters it no longer sees the switches
+themselves. On the branch, a copy of the deck with the gates added read 2.51 to 4.66 ns.
+
 ## Failures met
 
 - The first capacitance probe let the network float on 1 Tohm. At ff_hot the top plate settled where its leakage balanced (0.43 V instead of 0.996 V at the high level), and the low level read 44.8 fF of non-MIM capacitance instead of 38.8 fF. The network is now held through 100 MH, which is a short at DC and open at the probe frequencies.
