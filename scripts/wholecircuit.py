@@ -76,7 +76,15 @@ def _finish(job, logs):
         text = handle.read()
     if code != 0:
         raise DeckError(f"ngspice failed on {name} (exit {code}); see {work}/run.log")
+    for line in text.splitlines():
+        if any(sign in line for sign in COSIM_FAILURES):
+            raise DeckError(f"the sequencer did not run in {name}: {line.strip()}; see {work}/run.log")
     logs[name] = text
+
+
+# d_cosim only warns when Icarus cannot load the sequencer, and the deck then runs with its
+# selects and codes stuck at zero.
+COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
 
 
 # SOLVER

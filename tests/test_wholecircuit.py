@@ -166,7 +166,11 @@ time.sleep(0.4)
 print("Total analysis time (seconds) = 0.7")
 own = resource.getrusage(resource.RUSAGE_SELF)
 print(f"fake own cpu {own.ru_utime + own.ru_stime:.4f}")
-sys.exit(1 if "fail" in open(sys.argv[2]).read() else 0)
+deck = open(sys.argv[2]).read()
+if "no sequencer" in deck:
+    print("build/rtl/sequencer.vvp: Unable to open input file.")
+    print("Instance: aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 17/0.")
+sys.exit(1 if "fail" in deck else 0)
 """
 
 
@@ -199,6 +203,12 @@ def test_run_decks_fails_on_a_failed_deck(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch)
     with pytest.raises(wholecircuit.DeckError):
         wholecircuit.run_decks({"a": "* deck a\n", "b": "* fail\n"}, str(tmp_path / "run"), at_once=1)
+
+
+def test_run_decks_fails_when_the_sequencer_did_not_load(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(wholecircuit.DeckError, match="sequencer did not run"):
+        wholecircuit.run_decks({"a": "* deck a\n", "b": "* no sequencer\n"}, str(tmp_path / "run"), at_once=2)
 
 
 def test_cpu_seconds_missing_or_garbled_fails():
