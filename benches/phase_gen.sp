@@ -141,7 +141,7 @@ XCload3 out3 0 cap_cmim w=11.5u l=11.5u
 
 .control
 save rst rstb rstd rstdb smp smpb cnv dmx dmx_off xhold.xch0.gate hi0 hib0 lo0 lob0 hi7 hib7 lo7 lob7 i(vphase) i(vdrivers)
-tran 10n 2.3u 0 0.5n uic
+tran 10n 2.3u 0 1n uic
 let vh = vdd_value/2
 let high = 0.8*vdd_value
 let low = 0.2*vdd_value

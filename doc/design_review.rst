@@ -185,15 +185,15 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
      - Every internal logic node carries an estimated 3 fF. ``scripts/first_nan.py`` traps the
        first NaN: a PSP device that is not switching, evaluated at a Newton iterate that has
        already run away at a fast self-timed edge, from which ngspice's retries do not recover.
-       A 0.5 ns maximum step carries the decks that stopped with 1 and 2 ns
-       (``doc/notes/whole_circuit.md``).
+       A 1 ns maximum step carries most of the decks that stopped with 2 ns, and none of 0.5, 1
+       or 2 ns rules the stops out (``doc/notes/whole_circuit.md``).
      - every transient bench runs to its end at every corner in CI, or stands in
        ``signoff/pending``; ``tests/test_first_nan.py`` for the tool's own parsing
    * - R19
      - Held values move +32 uV (trtol 3) and +110 uV (trtol 10) against the default settings.
      - serious
      - One solver setting for every transient bench: gear, reltol 1e-4, the default trtol,
-       rshunt 1e12 and a 0.5 ns maximum step.
+       rshunt 1e12 and a 1 ns maximum step.
      - ``make solver-check`` against trtol 1, reltol 1e-5 and a halved step at every corner
        (``doc/notes/solver.md``)
    * - R20
@@ -250,7 +250,7 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
      - A solver check at typical alone misses the ss_cold stop.
      - serious
      - The check runs at every corner. The setting is not qualified yet: at ff_hot 0xFA0 moves
-       27 uV against the reference, from reltol, and every other value agrees within 6.2 uV
+       29 uV against the reference, from reltol, and every other value agrees within 6 uV
        (``doc/notes/solver.md``).
      - ``make solver-check``
    * - R29

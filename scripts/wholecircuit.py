@@ -91,7 +91,7 @@ COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
 # One setting for every transient bench, qualified against a converged reference by
 # scripts/solver_check.py (doc/notes/solver.md).
 TRAN_STEP_NS = 10
-MAX_STEP_NS = 0.5
+MAX_STEP_NS = 1
 
 
 def tran_line(stop_ns, max_step_ns=MAX_STEP_NS):

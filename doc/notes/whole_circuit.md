@@ -191,13 +191,15 @@ arises. Runs by hand on the static ss_cold above deck (32 us, schematic, cells o
 | trap, 1 ns | ran to the end |
 | trap, 0.5 ns | ran to the end |
 | gear, 1 ns | ran to the end |
-| gear, 0.5 ns | not run on this deck |
 
 The three that ran through agreed within 1 uV on each of the four channels (497.857, 498.115,
 498.410 and 498.667 mV). Gear with a 1 ns step then ran the solver decks at every corner and the
 high droop deck at ff_hot to their ends, but the low droop deck at ff_hot stopped at 33.26 us of
-its 34.2 us, again about 9 ns after a falling clock edge. The same deck with a 0.5 ns step ran to
-its end (by hand on the cells of 575b68c, 1273 CPU s against 893 s for the 1 ns run up to its stop). Gear with a
-0.5 ns maximum step is now the setting of every transient bench, and its qualification is in
-`doc/notes/solver.md`. A smaller step makes the runaway rarer but, as above, does not rule it out,
-so the CI run of this setting is what shows whether every deck now reaches its end.
+its 34.2 us, again about 9 ns after a falling clock edge. With a 0.5 ns step that deck ran to its
+end (by hand on the cells of 575b68c, 1273 CPU s against 893 s for the 1 ns run up to its stop),
+but once the trim code had moved from 5 to 9 it stopped at 21.76 us, 9.2 ns after a falling edge
+(`signoff sim signoff/toboggan_bias.toml droop --corner ff_hot` on facb80b with the 0.5 ns step).
+A smaller step makes the runaway rarer, but no step rules it out, and each halving costs about
+1.6 times the CPU time. Gear with a 1 ns maximum step is the setting of every transient bench
+(`doc/notes/solver.md`), and a deck that still stops stands in `signoff/pending` under a 'tool:'
+reason.
