@@ -25,36 +25,36 @@ sequencer gives a written channel a 64-cycle burst and refreshes every channel e
 ## Results
 
 Every figure below comes from the transistor schematic of every block (no layout is drawn yet),
-run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit af47451 on a clean clone
-with an empty HOME, unless the Run column says otherwise. No figure comes from the model, which is
-not built yet.
+run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit 0c352f0 on a clean clone
+with an empty HOME, with span trim code 9. No figure comes from the model, which is not built yet.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| noise.held_uv | at most 50 uV | 33.9, 32.2 and 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, af47451 |
-| power.analog_uw | at most 15 uW | 8.11 uW, met | tt | schematic | CI, af47451 |
-| startup.vpp_ratio | at least 1.8 | 1.862, 1.869 and 1.809, met | tt, ss_cold, ff_hot | schematic | CI, af47451 |
-| startup.share_tau_ns | printed only | 10.9, 19.0 and 8.2 ns at the top code | tt, ss_cold, ff_hot | schematic | CI, af47451 |
-| settle.error_uv | at most 120 uV | 1 uV, met | tt | schematic | CI, af47451 |
-| droop.droop_8us_uv | at most 250 uV | not measured: the low deck stopped with 'timestep too small' at 5.759 us | ff_hot | schematic | CI, af47451 |
-| static.error_uv | at most 490 uV | 1361 uV at ff_hot, missed; the tt and ss_cold decks stopped with 'timestep too small' | every corner | schematic | CI, af47451 |
-| function.error_uv | at most 490 uV | not run in CI (see below) | | schematic | |
-| charge.charge_net_fc | at most 0.1 fC (plan) | 1.007, 0.921 and 1.014 fC, missed | tt, ss_cold, ff_hot | schematic | CI, af47451 |
-| leakage.leak_pa | at most 50 pA (plan) | 42.8 and 35.3 pA met, 712.5 pA missed | tt, ss_cold, ff_hot | schematic | CI, af47451 |
-| leakage.non_mim_ff | at most 12 fF (plan) | 48.0, 47.8 and 48.1 fF, missed | tt, ss_cold, ff_hot | schematic | CI, af47451 |
-| phase_gen gaps | at least 2 ns (plan) | demux gaps 22 to 28 ns and gap_rst_smp 2.03 to 3.17 ns met; gap_smp_cnv, gap_cnv_share and gap_hi_lo 0.14 to 0.97 ns, missed | tt, ss_cold, ff_hot | schematic | CI, af47451 |
+| function.error_uv | at most 490 uV | 680 uV, missed (0xFA0 +680, 0x555 -477, 0x0FF -354, 0xAAA -45 uV) | tt | schematic | CI, 0c352f0 |
+| function.latch_margin_ns | printed only | 58.8 ns | tt | schematic | CI, 0c352f0 |
+| function.cpu_s_per_cycle | at most 4 s (plan) | 17.1 s, missed | tt | schematic | CI, 0c352f0 |
+| noise.held_uv | at most 50 uV | 33.9, 32.2 and 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, 0c352f0 |
+| power.analog_uw | at most 15 uW | 8.12 uW, met | tt | schematic | CI, 0c352f0 |
+| startup.vpp_ratio | at least 1.8 | 1.862, 1.869 and 1.810, met | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
+| startup.share_tau_ns | printed only | 10.9, 19.2 and 8.2 ns at the top code | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
+| settle.error_uv | at most 120 uV | 1 uV, met | tt | schematic | CI, 0c352f0 |
+| droop.droop_8us_uv | at most 250 uV | not measured: the low deck stopped with 'timestep too small' at 17.76 us | ff_hot | schematic | CI, 0c352f0 |
+| static.error_uv | at most 490 uV | 398 and 293 uV met, 1292 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
+| charge.charge_net_fc | at most 0.1 fC (plan) | 1.000, 0.897 and 1.022 fC, missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
+| leakage.leak_pa | at most 50 pA (plan) | 42.8 and 35.3 pA met, 712.5 pA missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
+| leakage.non_mim_ff | at most 12 fF (plan) | 48.0, 47.8 and 48.1 fF, missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
+| phase_gen gaps | at least 2 ns (plan) | demux gaps 23 to 28 ns and gap_rst_smp 2.04 to 3.17 ns met; gap_smp_cnv, gap_cnv_share and gap_hi_lo 0.14 to 0.97 ns, missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
+| solver check, largest change | at most 20 uV (plan) | 6 and 6 uV met, 29 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | `make solver-check` by hand, 575b68c |
 | linearity.dnl_lsb, static.model_error_lsb | | not built | | model | |
 | logic, reset, flow rows | | not built | | | |
 
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
-devices are silent in a transient. The charge bench puts the fixed point of a channel at +135 to
-+401 uV at tt and up to +779 uV at ss_cold, from the charge that the switches leave on the hold each
-cycle. The whole-circuit decks that stop with 'timestep too small' all stop where ngspice fails to
-recover from one NaN Newton solve (`doc/notes/whole_circuit.md`).
-
-The solver setting of every transient bench is not qualified yet. `make solver-check` moved one
-held value by 364 uV at tt and one by 114 uV at ff_hot against a converged reference, while the
-other ten agreed within 8 uV (`doc/notes/solver.md`).
+The function bench runs in CI at tt only, and its row at the other corners stands in
+`signoff/pending`. The noise figure is an estimate from .noise, because ngspice has no periodic
+noise analysis and its devices are silent in a transient. The charge bench puts the fixed point of
+a channel at -399 to +393 uV at tt and up to -621 uV at ff_hot, from the charge that the switches
+leave on the hold each cycle, which is what the function and static rows miss by. A whole-circuit
+deck that stops with 'timestep too small' stops where one Newton solve runs away at a fast
+self-timed edge and ngspice does not recover from it (`doc/notes/whole_circuit.md`).
 
 The span trim code is 9. `make trim` found it on the cells of 0bdd210 at tt (schematic): the span
 error at fine code 255 of segment 7 is +1262 uV at trim code 0 and -3045 uV at trim code 31, which
@@ -118,34 +118,35 @@ is not met yet, and every part of the specification that is not built yet, stand
 `signoff/pending` with its reason. CI (`.ci/run`) runs the tests and the whole sign-off and prints
 that list.
 
-The figures above come from the full CI run on commit af47451, on a clean clone with an empty HOME. It passed the
-unit tests and ended with `SIGNOFF OPEN` (exit 0): every item that failed stands in
-`signoff/pending`. It took 2780 s on 8 logical cores, over the 40 minutes that CI may take, and
-its benches used about 26,100 CPU s against 12,000. The last full CI run, on commit b52a592 (the
-same decks, with shared code in the bench scripts), gave the same figures and the same verdict,
-`SIGNOFF OPEN` (exit 0), in 2431 s and about 22,700 CPU s. Each bench prints its own CPU seconds as
-`cpu_s`. In the run of af47451:
+The figures above come from the full CI run on commit 0c352f0, on a clean clone with an empty
+HOME. It passed the 144 unit tests and ended with `SIGNOFF OPEN` (exit 0): every item that failed
+stands in `signoff/pending`. It took 3030 s (50.5 minutes) on 8 logical cores, over the 40
+minutes that CI may take, and its benches used about 21,200 CPU s against 12,000. Each bench
+prints its own CPU seconds as `cpu_s`, the user and system time of its ngspice processes. The
+figures of earlier CI runs (22,700 and 26,100 CPU s) were sums of ngspice's elapsed analysis
+times and are not comparable. In the run of 0c352f0:
 
 | Bench | Corners | Whole-circuit cycles a deck | CPU s |
 |---|---|---|---|
-| static | tt, ss_cold, ff_hot | 64, two decks a corner | 6853 (ff_hot 4988, the rest until the stops) |
-| settle | tt | 68 and 40 | 4404 |
-| startup | tt, ss_cold, ff_hot | 40 | 5347 |
-| charge | tt, ss_cold, ff_hot | 12, three decks a corner | 5098 |
-| droop | ff_hot | 68, two decks | 2936 (the low deck until its stop) |
-| power | tt | 20 | 828 |
-| phase_gen | tt, ss_cold, ff_hot | 4.6 | 431 |
-| noise, leakage | tt, ss_cold, ff_hot | .noise and .op | 12 |
-| faults | hold_cap_decimal (noise), pump_cap_length (power) | | 188 |
+| static | tt, ss_cold, ff_hot | 64, two decks a corner | 6645 |
+| function | tt | 88, four decks | 5974 |
+| startup | tt, ss_cold, ff_hot | 40 | 2091 |
+| settle | tt | 68 and 40 | 1886 |
+| charge | tt, ss_cold, ff_hot | 12, three decks a corner | 1824 |
+| droop | ff_hot | 68, two decks | 1731 (the low deck until its stop) |
+| power | tt | 20 | 374 |
+| phase_gen | tt, ss_cold, ff_hot | 4.6 | 247 |
+| noise, leakage | tt, ss_cold, ff_hot | .noise and .op | 45 |
+| faults | hold_cap_decimal (noise), pump_cap_length (power) | | 340 |
 
-A whole-circuit cycle costs 10 to 15 CPU s alone and 43 to 50 CPU s in CI, where about twelve
-simulations share the 8 logical cores (`doc/notes/whole_circuit.md`). The function bench (two decks
-of 192 cycles) serves the rows at typical and at every corner, so in CI it would run at three
-corners; it runs outside CI by `make function`.
+A whole-circuit cycle took about 17 CPU s in this run, where up to sixteen simulations shared the
+8 logical cores, and 13.3 to 13.6 s in the solver check with about eight
+(`doc/notes/whole_circuit.md`). The function bench writes one channel in each of its four decks
+and runs them side by side, so its wall time is that of one 88-cycle deck.
 
 The planted fault hold_cap_decimal (a hold capacitor a tenth of its size) moves the noise row from
-met to missed. The planted fault pump_cap_length did not move the power row and stands in
-`signoff/pending` as a listed miss.
+met to missed. The planted fault pump_cap_length did not move the power row (8.168 against 8.119 uW) and stands
+in `signoff/pending` as a listed miss.
 
 ## Documents
 

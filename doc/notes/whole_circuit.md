@@ -203,3 +203,18 @@ A smaller step makes the runaway rarer, but no step rules it out, and each halvi
 1.6 times the CPU time. Gear with a 1 ns maximum step is the setting of every transient bench
 (`doc/notes/solver.md`), and a deck that still stops stands in `signoff/pending` under a 'tool:'
 reason.
+
+In the CI run of 0c352f0 (1 ns step, trim code 9) every whole-circuit deck ran to its end, the six
+static decks included, except the low droop deck at ff_hot, which stopped at 17.76 us, 9.2 ns
+after a falling clock edge. That row stands in `signoff/pending` under a 'tool:' reason.
+
+## Function row at tt
+
+The function bench now writes one channel in each of four decks from power-up, with the
+sequencer in d_cosim. In the CI run of 0c352f0 it read +680, -477, -354 and -45 uV on 0xFA0,
+0x555, 0x0FF and 0xAAA at tt (schematic, trim code 9), so the row misses at 680 uV. The errors
+follow the charge bench's fixed points (-399 to +393 uV at tt), which come from the roughly 1 fC
+a cycle that the switches leave on the hold (`doc/notes/hold_bank.md`). A first run of the bench
+from a copy of the tree without `build/rtl/sequencer.vvp` ran all 88 cycles with the selects
+stuck at zero, because d_cosim only warns when Icarus cannot load the sequencer. `run_decks` now
+fails a deck on those warnings.
