@@ -1,19 +1,9 @@
 #!/usr/bin/env python3
-"""Finds the first invalid floating-point operation of an ngspice run that stops with NaN.
+"""First invalid floating-point operation of an ngspice run that stops with NaN."""
 
-    python3 scripts/first_nan.py FOLDER ARM_SECONDS
-
-FOLDER holds a deck run.sp (and its .spiceinit) that stops with 'timestep too small', and the
-run.log of that stop if there is one (else the deck is run once plainly first). The run
-starts under gdb with a small preloaded library; after ARM_SECONDS of run time a SIGALRM
-unmasks the invalid-operation trap of the main thread, so the next operation that makes a NaN
-raises SIGFPE. ARM_SECONDS must fall after the set-up (ngspice's parser makes harmless NaNs) and
-before the stop. The script prints the backtrace, the instance names found near the evaluating
-device, and the node voltages of the Newton iterate that the OSDI devices were evaluated at: the
-vector that follows the simulation time in ngspice's OsdiSimInfo on the stack.
-
-Exits non-zero when a tool is missing, the run ends without SIGFPE, or nothing is found.
-"""
+# The run starts under gdb with a preloaded library whose SIGALRM handler unmasks the
+# invalid-operation trap after ARM_SECONDS, because ngspice's parser makes harmless NaNs during
+# set-up. The iterate printed is the vector after the simulation time in OsdiSimInfo on the stack.
 import os
 import re
 import shutil
@@ -155,7 +145,8 @@ def equations(log_text):
 
 def main(argv):
     if len(argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: first_nan.py FOLDER ARM_SECONDS (FOLDER holds run.sp, its .spiceinit and, if there is one, "
+                 "the run.log of its stop; ARM_SECONDS must fall after the set-up and before the stop)")
     folder, arm = os.path.abspath(argv[1]), argv[2]
     for tool in ("gdb", "gcc", "ngspice"):
         if shutil.which(tool) is None:

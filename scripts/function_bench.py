@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Function bench: the whole circuit from power-up with its sequencer, four decks of one written channel.
-
-    python3 scripts/function_bench.py [--run-at CORNER,...]
-
-With --run-at, a corner outside the list is refused with a non-zero exit, so that its row fails
-and stands in signoff/pending rather than passing unmeasured.
-"""
+"""Function bench: the whole circuit from power-up with its sequencer, four decks of one written channel."""
 import argparse
 import os
 import sys
@@ -64,6 +58,8 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+# A refused corner exits non-zero, so its row fails and stands in signoff/pending rather than
+# passing unmeasured.
 def refused(run_at, corner):
     """The reason that this corner is not run, or None."""
     allowed = [name for name in run_at.split(",") if name]

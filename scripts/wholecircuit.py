@@ -88,7 +88,7 @@ COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
 
 
 # SOLVER
-# One setting for every transient bench, qualified against a converged reference by
+# One setting for every transient bench, checked against a converged reference by
 # scripts/solver_check.py (doc/notes/solver.md).
 TRAN_STEP_NS = 10
 MAX_STEP_NS = 1
