@@ -218,3 +218,9 @@ a cycle that the switches leave on the hold (`doc/notes/hold_bank.md`). A first 
 from a copy of the tree without `build/rtl/sequencer.vvp` ran all 88 cycles with the selects
 stuck at zero, because d_cosim only warns when Icarus cannot load the sequencer. `run_decks` now
 fails a deck on those warnings.
+
+By hand on 939571f (`signoff sim benches/design.toml function --corner C`, schematic, trim code
+9), ss_cold read +670, -303, +211 and -50 uV on 0xFA0, 0x555, 0x0FF and 0xAAA, so it misses at
+670 uV. At ff_hot the 0xFA0 deck stopped with 'timestep too small' at 19.55 us, and the other
+three read -706, -367 and -209 uV on 0x555, 0x0FF and 0xAAA. The decks cost 17.4 to 17.9 CPU s a
+cycle with eight simulations on the 8 logical cores.
