@@ -31,6 +31,7 @@ with an empty HOME, with span trim code 9. No figure comes from the model, which
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
 | function.error_uv | at most 490 uV | 680 uV, missed (0xFA0 +680, 0x555 -477, 0x0FF -354, 0xAAA -45 uV) | tt | schematic | CI, 0c352f0 |
+| function.error_uv | at most 490 uV | 670 uV at ss_cold, missed; at ff_hot the 0xFA0 deck stopped at 19.55 us and the others read up to -706 uV | ss_cold, ff_hot | schematic | `signoff sim benches/design.toml function` by hand, 939571f |
 | function.latch_margin_ns | printed only | 58.8 ns | tt | schematic | CI, 0c352f0 |
 | function.cpu_s_per_cycle | at most 4 s (plan) | 17.1 s, missed | tt | schematic | CI, 0c352f0 |
 | noise.held_uv | at most 50 uV | 33.9, 32.2 and 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, 0c352f0 |
@@ -49,7 +50,7 @@ with an empty HOME, with span trim code 9. No figure comes from the model, which
 | logic, reset, flow rows | | not built | | | |
 
 The function bench runs in CI at tt only, and its row at the other corners stands in
-`signoff/pending`. The noise figure is an estimate from .noise, because ngspice has no periodic
+`signoff/pending` with the figures of the runs by hand. The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in a transient. The charge bench puts the fixed point of
 a channel at -399 to +393 uV at tt and up to -621 uV at ff_hot, from the charge that the switches
 leave on the hold each cycle, which is what the function and static rows miss by. A whole-circuit
