@@ -26,7 +26,8 @@ sequencer gives a written channel a 64-cycle burst and refreshes every channel e
 
 Every figure below comes from the transistor schematic of every block (no layout is drawn yet),
 run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit 0c352f0 on a clean clone
-with an empty HOME, with span trim code 9. No figure comes from the model, which is not built yet.
+with an empty HOME, with span trim code 9, unless the Run column says otherwise. No figure comes
+from the model, which is not built yet.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
