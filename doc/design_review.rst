@@ -251,7 +251,7 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
      - serious
      - The check runs at every corner. The setting is not qualified yet: at ff_hot 0xFA0 moves
        29 uV against the reference, from reltol, and every other value agrees within 6 uV
-       (``doc/notes/solver.md``).
+       (``make solver-check`` by hand on 575b68c, schematic; ``doc/notes/solver.md``).
      - ``make solver-check``
    * - R29
      - vpp at 1.8 vdd is 1.94 V at ss_cold, short of what an hv switch at 1.06 V needs.

@@ -122,20 +122,23 @@ Trap integration ran past the stop at about the cost of gear. It has not been th
 ## CPU seconds were elapsed seconds
 
 The benches took their `cpu_s` from ngspice's 'Total analysis time', which is elapsed time, not
-CPU time. Sixteen copies of a five-stage PSP ring oscillator run at once on the 8 cores each
-reported 24 to 32 s of 'Total analysis time' and 8 to 12 s of user CPU time (`/usr/bin/time`),
+CPU time. Sixteen copies of a five-stage PSP ring oscillator (a scratch deck by hand, not a
+project cell) run at once on the 8 cores each reported 24 to 32 s of 'Total analysis time' and 8 to 12 s of user CPU time (`/usr/bin/time`),
 against 10.5 s for one copy alone. The 43 to 50 CPU s a cycle and the 22,700 to 26,100 CPU s of
 the earlier CI runs were therefore sums of elapsed times, inflated by as many simulations as shared
 the machine (signoff ran about eight bench and corner jobs at once, each with up to three decks).
 `wholecircuit.run_decks` now takes the user and system time of each ngspice process from its
 rusage (`os.wait4`) and writes it to the log as `raw ngspice_cpu_s`, which `measure.cpu_seconds`
 reads; the noise deck reads its own from /proc, as the phase_gen deck already did. A unit test
-runs a fake ngspice that works 0.3 s and sleeps 0.4 s and checks that 0.3 s, not 0.7 s, is read.
+runs a fake ngspice that works 0.3 s, sleeps 0.4 s and prints its own rusage, and checks that the
+figure read matches that rusage, not the 0.7 s that the fake log claims. Its first form asserted
+0.25 to 0.6 s and failed once in four runs on a loaded machine, because the interpreter start-up
+of the fake adds CPU time of its own, so it now compares with the fake's own count.
 
 ## The first NaN, found
 
-The short droop bench at ff_hot with trap integration and a 5 ns maximum step stopped in its high
-deck at 259.305 ns, 9.3 ns after the first falling clock edge, as the reset switch opens. A 400 ns
+The short droop bench at ff_hot with trap integration and a 5 ns maximum step (by hand, schematic,
+cells of c1242b0) stopped in its high deck at 259.305 ns, 9.3 ns after the first falling clock edge, as the reset switch opens. A 400 ns
 copy of that deck stops at the same time in about 25 s, which made it a quick case to take apart.
 With method gear, KLU, pivrel 0.1, pivtol 1e-9 or itl4 100 in place of the setting it stopped at
 the same 259.305 ns; with a 2 ns maximum step, or with xmu 0.2, it ran through 400 ns.
@@ -169,7 +172,7 @@ solution. What is the design's: a self-timed chain that fires from a slow ramp i
 attempt fails, so a smaller maximum step makes such failures rarer but does not rule them out.
 
 A second case points the same way. The static ss_cold above deck with trap integration and a 2 ns
-maximum step stopped at 10.5902 us, 90 ns after a rising clock edge; a copy cut to end there and
+maximum step (by hand, schematic, cells of c1242b0) stopped at 10.5902 us, 90 ns after a rising clock edge; a copy cut to end there and
 run under `scripts/first_nan.py` gave the first NaN in `eval_0` of `psp103.osdi` for
 `xdut.xhold.xch3.xmla_n` (a level-shifter device of channel 3, not switching) at 10.5907 us, with
 1819 of the 3665 iterate values wild. The largest named ones were hold_bank nodes (`postb`,
