@@ -153,7 +153,7 @@ def main(argv):
             sys.exit(f"first_nan: {tool} is not on PATH")
     if not os.path.exists(os.path.join(folder, "run.sp")):
         sys.exit(f"first_nan: {folder}/run.sp does not exist")
-    env = dict(os.environ, PDK="ihp-sg13g2", FIRST_NAN_ARM_SECONDS=arm)
+    env = dict(os.environ, PDK="ihp-sg13g2")
     # The equation count comes from the log of the plain run that stopped, or from a new plain run.
     log = os.path.join(folder, "run.log")
     if os.path.exists(log):

@@ -31,11 +31,12 @@ def main():
     header, netlist, folder = wholecircuit.signoff_paths("solver_check")
     try:
         trim = static_bench.committed_trim()
+        vdd = wholecircuit.corner_vdd()
         starts = [static_bench.nominal_voltage(code) - 1e-3 for code in CODES]
         runs = {"setting": dict(max_step_ns=wholecircuit.MAX_STEP_NS),
                 "reference": dict(max_step_ns=wholecircuit.MAX_STEP_NS / 2, options=REFERENCE_OPTIONS)}
         decks = {name: wholecircuit.round_robin_deck(f"solver check, {name}", CODES, trim, header, netlist,
-                                                     STOP_NS, WINDOW_NS, starts, **settings)
+                                                     STOP_NS, WINDOW_NS, starts, running_vdd=vdd, **settings)
                  for name, settings in runs.items()}
         logs = wholecircuit.run_decks(decks, folder, at_once=2)
         held = {name: held_values(text) for name, text in logs.items()}

@@ -43,12 +43,13 @@ def main():
     header, netlist, folder = wholecircuit.signoff_paths("static_bench")
     try:
         trim = committed_trim()
+        vdd = wholecircuit.corner_vdd()
         stop_ns = PERIODS * 8000
         decks = {}
         for name, codes in RUNS.items():
             starts = [nominal_voltage(code) + START_OFFSET_V for code in codes]
             decks[name] = wholecircuit.round_robin_deck(f"static bench, codes {name} the crossing", codes, trim,
-                                                        header, netlist, stop_ns, 8000, starts)
+                                                        header, netlist, stop_ns, 8000, starts, running_vdd=vdd)
         logs = wholecircuit.run_decks(decks, folder, at_once=2)
         errors, drifts, cpu = {}, [], 0.0
         for name in RUNS:

@@ -192,17 +192,24 @@ def circuit_lines(title, codes, trim, header, netlist, supply_ramp=True, referen
 
 
 def round_robin_deck(title, codes, trim, header, netlist, stop_ns, window_ns, start_volts, extra_lines=(),
-                     extra_saves=(), max_step_ns=MAX_STEP_NS, options=""):
-    """Whole circuit with its selects driven in the sequencer's round robin, four cycles a channel."""
-    lines = circuit_lines(title, codes, trim, header, netlist)
-    lines.append("* The hold nodes start near their codes, so the run spends its cycles on the fixed")
-    lines.append("* point rather than on the first charge. The inner node of each cap_cmim, behind")
-    lines.append("* its series resistor, must start there too, or it pulls the node back to 0 V.")
-    starts = []
-    for channel, volts in enumerate(start_volts):
-        for node in hold_nodes(channel):
-            starts.append(f"v({node})={volts:.6f}")
-    lines.append(".ic " + " ".join(starts))
+                     extra_saves=(), max_step_ns=MAX_STEP_NS, options="", running_vdd=None):
+    """Whole circuit with its selects driven in the sequencer's round robin, four cycles a channel.
+
+    With running_vdd the supply starts at that level and vpp at its running value, as in the
+    scheduled decks; otherwise the supply ramps from 0 V and vpp pumps up over the first 10 us.
+    """
+    lines = circuit_lines(title, codes, trim, header, netlist, supply_ramp=running_vdd is None)
+    if running_vdd is not None:
+        lines += start_lines(dict(enumerate(start_volts)), running_vdd)
+    else:
+        lines.append("* The hold nodes start near their codes, so the run spends its cycles on the fixed")
+        lines.append("* point rather than on the first charge. The inner node of each cap_cmim, behind")
+        lines.append("* its series resistor, must start there too, or it pulls the node back to 0 V.")
+        starts = []
+        for channel, volts in enumerate(start_volts):
+            for node in hold_nodes(channel):
+                starts.append(f"v({node})={volts:.6f}")
+        lines.append(".ic " + " ".join(starts))
     window = f"from={stop_ns - window_ns}n to={stop_ns}n"
     lines += [".control", "save out0 out1 out2 out3 " + " ".join(f"r{k}" for k in range(1, 16)) + " xreference.t16 "
               + " ".join(extra_saves),

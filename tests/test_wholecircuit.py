@@ -40,6 +40,20 @@ def test_round_robin_deck_single_channel_is_static():
     assert "Vtap_sel7 tap_sel7_s 0 {vdd*1}" in deck and "Vcode7 code7_s 0 {vdd*1}" in deck
 
 
+def test_round_robin_deck_running_start_sets_vpp_and_keeps_the_supply_flat():
+    deck = wholecircuit.round_robin_deck("t", [0x7FC, 0x800], 9, "/h", "/n", 32000, 8000, [0.49, 0.5],
+                                         running_vdd=1.32)
+    lines = deck.splitlines()
+    assert "Vsup vdd 0 {vdd}" in lines and "Vref vref 0 {vref}" in lines
+    start = next(line for line in lines if line.startswith(".ic "))
+    assert f"v(xdut.vpp)={1.93 * 1.32:.4f}" in start and "v(xdut.xpump.xcs.1)=2.5476" in start
+    assert "v(out1)=0.500000" in start and "v(xdut.xhold.xch1.xcap.1)=0.500000" in start
+    assert "Shold_start0 hold_start0 out0 release 0 hold_switch" in lines
+    assert sum(line.startswith(".ic ") for line in lines) == 1
+    ramped = wholecircuit.round_robin_deck("t", [0x7FC, 0x800], 9, "/h", "/n", 32000, 8000, [0.49, 0.5])
+    assert "Vsup vdd 0 PWL(0 0 100n {vdd})" in ramped and "xdut.vpp" not in ramped
+
+
 @pytest.mark.parametrize("codes,trim", [([], 0), ([1, 2, 3, 4, 5], 0), ([4096], 0), ([5], 32)])
 def test_round_robin_deck_rejects_bad_input(codes, trim):
     with pytest.raises(wholecircuit.DeckError):
