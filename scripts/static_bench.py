@@ -11,6 +11,7 @@ RUNS = {"below": [0x7FC, 0x7FD, 0x7FE, 0x7FF], "above": [0x800, 0x801, 0x802, 0x
 TRIM_FILE = os.path.join(wholecircuit.ROOT, "benches", "trim_code.inc")
 PERIODS = 4
 START_OFFSET_V = 0.0
+SETTLED_NS = 20  # bus average over the end of the last share, before the rising edge
 
 
 def committed_trim(path=TRIM_FILE):
@@ -24,6 +25,28 @@ def committed_trim(path=TRIM_FILE):
 def nominal_voltage(code, reference=1.0, boost=0.06):
     """Rough held voltage, only for the start of the hold nodes."""
     return reference * (code / 256.0) / (16 + boost)
+
+
+def bus_lines(segment, stop_ns):
+    """Saves and measures of each bus against its unloaded tap on the reference ladder.
+
+    Slice s of the tap mux takes vlo from tap s and vhi from the boost tap above it.
+    """
+    if not 1 <= segment <= 14:
+        raise wholecircuit.DeckError(f"tap loading needs a segment with reference taps, got {segment}")
+    window = f"from={stop_ns - 2 - SETTLED_NS}n to={stop_ns - 2}n"
+    saves = ["xdut.vlo", "xdut.vhi", f"ru{segment + 1}"]
+    lines = [f"meas tran bus_vlo avg v(xdut.vlo) {window}", f"meas tran tap_vlo avg v(r{segment}) {window}",
+             f"meas tran bus_vhi avg v(xdut.vhi) {window}", f"meas tran tap_vhi avg v(ru{segment + 1}) {window}"]
+    lines += [f'echo "raw {name} $&{name}"' for name in ("bus_vlo", "tap_vlo", "bus_vhi", "tap_vhi")]
+    return saves, lines
+
+
+def tap_loading_of(text):
+    """Loaded bus minus unloaded tap, in uV, for vlo and vhi."""
+    values = measure.read_raw(text)
+    bus_vlo, tap_vlo, bus_vhi, tap_vhi = measure.need(values, "bus_vlo", "tap_vlo", "bus_vhi", "tap_vhi")
+    return {"vlo": (bus_vlo - tap_vlo) * 1e6, "vhi": (bus_vhi - tap_vhi) * 1e6}
 
 
 def errors_of(text):
@@ -48,14 +71,18 @@ def main():
         decks = {}
         for name, codes in RUNS.items():
             starts = [nominal_voltage(code) + START_OFFSET_V for code in codes]
+            saves, lines = bus_lines(codes[0] >> 8, stop_ns)
             decks[name] = wholecircuit.round_robin_deck(f"static bench, codes {name} the crossing", codes, trim,
-                                                        header, netlist, stop_ns, 8000, starts, running_vdd=vdd)
+                                                        header, netlist, stop_ns, 8000, starts, extra_lines=lines,
+                                                        extra_saves=saves, running_vdd=vdd)
         logs = wholecircuit.run_decks(decks, folder, at_once=2)
-        errors, drifts, cpu = {}, [], 0.0
+        errors, drifts, loading, cpu = {}, [], {}, 0.0
         for name in RUNS:
             run_errors, run_drifts = errors_of(logs[name])
             errors.update(run_errors)
             drifts += run_drifts
+            for bus, difference in tap_loading_of(logs[name]).items():
+                loading[f"{bus}_{name}"] = difference
             cpu += measure.cpu_seconds(logs[name])
     except (wholecircuit.DeckError, measure.MeasureError, OSError) as error:
         sys.exit(f"static_bench: {error}")
@@ -63,6 +90,9 @@ def main():
         print(f"error_{code:03x}_uv = {errors[code]:.6g}")
     print(f"error_uv = {abs(measure.worst(list(errors.values()))):.6g}")
     print(f"last_period_drift_uv = {abs(measure.worst(drifts)):.6g}")
+    for key in sorted(loading):
+        print(f"tap_loading_{key}_uv = {loading[key]:.6g}")
+    print(f"tap_loading_uv = {abs(measure.worst(list(loading.values()))):.6g}")
     print(f"trim_code = {trim}")
     print(f"cpu_s = {cpu:.6g}")
 

@@ -117,6 +117,29 @@ def test_static_errors_known_answer():
     assert max(drifts) == pytest.approx(8.0, abs=0.01)
 
 
+def test_static_bus_lines_read_the_taps_of_the_segment():
+    saves, lines = static_bench.bus_lines(7, 32000)
+    assert "ru8" in saves
+    assert "meas tran tap_vlo avg v(r7) from=31978n to=31998n" in lines
+    assert "meas tran tap_vhi avg v(ru8) from=31978n to=31998n" in lines
+    with pytest.raises(wholecircuit.DeckError):
+        static_bench.bus_lines(15, 32000)
+
+
+def test_static_tap_loading_known_answer_and_sign():
+    text = "raw bus_vlo 0.437512\nraw tap_vlo 0.4375\nraw bus_vhi 0.49996\nraw tap_vhi 0.5\n"
+    loading = static_bench.tap_loading_of(text)
+    assert loading["vlo"] == pytest.approx(12.0, abs=0.01)
+    assert loading["vhi"] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_static_tap_loading_missing_or_garbled_fails():
+    with pytest.raises(Exception):
+        static_bench.tap_loading_of("raw bus_vlo 0.4\nraw tap_vlo 0.4\nraw bus_vhi 0.5\n")
+    with pytest.raises(Exception):
+        static_bench.tap_loading_of("raw bus_vlo 0.4\nraw tap_vlo nan\nraw bus_vhi 0.5\nraw tap_vhi 0.5\n")
+
+
 def test_static_committed_trim_reads_the_include(tmp_path):
     path = tmp_path / "trim.inc"
     path.write_text("* x\n.param trim_code=9\n")

@@ -227,3 +227,36 @@ By hand on 939571f (`signoff sim benches/design.toml function --corner C`, schem
 670 uV. At ff_hot the 0xFA0 deck stopped with 'timestep too small' at 19.55 us, and the other
 three read -706, -367 and -209 uV on 0x555, 0x0FF and 0xAAA. The decks cost 17.4 to 17.9 CPU s a
 cycle with eight simulations on the 8 logical cores.
+
+## The cost of a cycle
+
+We traced where a cycle's CPU time goes on the solver deck (16 cycles at tt, schematic, cells of
+600984f, trim code 9, the ramped start of that commit), four decks at once, by hand with
+`wrdata` of the time points and ngspice's `rusage`:
+
+| Maximum step | Accepted points a cycle (last 8 cycles) | Newton iterations (run) | Rejected points | CPU s | Held values against 1 ns |
+|---|---|---|---|---|---|
+| 1 ns | 879 | 53423 | 2844 | 262 | |
+| 2 ns | 652 | 47206 | 2919 | 229 | within 1 uV |
+| 5 ns | 518 | 43383 | 2992 | 207 | within 4.8 uV (0x7FF) |
+| 5 ns, breakpoints every 4 ns near the edges | 609 | 45823 | 2932 | 230 | -435 uV on 0x800 |
+
+At a 1 ns step a cycle has about 71 points in the 10 ns after the rising edge, about 124 from 40
+to 60 ns (the demux fall and reset), about 226 from 250 to 270 ns (the falling-edge chain of
+reset, sampling, convert and share), and about 10 in every other 10 ns. The quiet points cost
+about 2 Newton iterations each and the active ones 5 to 6, each iteration about 4.9 ms over the
+793 PSP devices. A larger step therefore saves only the quiet points, at most 21% at 5 ns. The
+variant with breakpoints moved a held value by 435 uV and is not used. On a 2 us deck, itl4 of 30
+and 100 gave the same iterations, abstol 1e-11 saved 0.4%, chgtol 1e-15 cost 50% more
+iterations, and maxord 3 changed nothing.
+
+Running 16 decks at once against 8 at a time, with a slot limiter that we wrote and then took
+out, changed the CPU time by 3.5% (1055 against 1018 CPU s, and 1122 against 931 s in the other
+order), inside the run-to-run spread of about 15%.
+
+The floor with this design is therefore about 13 to 16 CPU s a cycle, against the 4 s of the
+plan. Reaching 4 s needs about a third of the device evaluations, that is fewer events in series
+after each clock edge and fewer devices that switch. This is the third recorded attempt at the
+cycle cost, after the sensed phases that replaced the one-shot and starved delays (2930 to 2000
+to 2310 iterations a cycle) and the short decks started near their held state, so
+`cpu_per_cycle` and `ci_time` stay in `signoff/pending`.
