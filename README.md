@@ -46,7 +46,7 @@ from the model, which is not built yet.
 | leakage.leak_pa | at most 50 pA (plan) | 42.8 and 35.3 pA met, 712.5 pA missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
 | leakage.non_mim_ff | at most 12 fF (plan) | 48.0, 47.8 and 48.1 fF, missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
 | phase_gen gaps | at least 2 ns (plan) | demux gaps 23 to 28 ns and gap_rst_smp 2.04 to 3.17 ns met; gap_smp_cnv, gap_cnv_share and gap_hi_lo 0.14 to 0.97 ns, missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
-| solver check, largest change | at most 20 uV (plan) | 6 and 6 uV met, 29 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | `make solver-check` by hand, 575b68c |
+| solver check, largest change | at most 20 uV (plan) | 6 and 2 uV met, 26 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | `make solver-check` by hand, 1925876 |
 | linearity.dnl_lsb, static.model_error_lsb | | not built | | model | |
 | logic, reset, flow rows | | not built | | | |
 

@@ -37,6 +37,20 @@ The step does not move the value, and reltol does. A setting that met 20 uV ther
 
 The same check with a 0.5 ns setting step (reference at 0.25 ns, same cells) moved 1, 6.2 and 27 uV at tt, ss_cold and ff_hot, for 336 CPU s a setting deck.
 
+### Rerun with the decks started at the running vpp
+
+The solver deck started `vpp` at 0 V, and `vpp` pumps from about 0.16 V to 2.2 V over the first 8 to 10 us at tt. Its 4 to 8 us window therefore compared two transients at a rising `vpp`, and channel 2 (0x800) had not converged (the held values still moved by 0.41 of their distance each pass). A run by hand with a breakpoint variant showed how much the window saw of it: the first share of channel 2 at 4.24 us differed by 4.4 mV on `mid`, and `out2` by -732 uV, decaying to -383 uV by 8 us. The solver and static decks now start with the supply flat, `vpp` at 1.93 vdd with its pump nodes set, and every level shifter off, as the short decks do (commit 1925876).
+
+`make solver-check` on 1925876 (each corner from its own copy of the tree, run side by side, schematic, trim code 9), held values in mV, setting against reference:
+
+| Corner | 0x0FF | 0x7FF | 0x800 | 0xFA0 | Largest change | CPU s, setting / reference |
+|---|---|---|---|---|---|---|
+| tt | 60.947 / 60.948 | 497.274 / 497.268 | 497.482 / 497.477 | 972.257 / 972.257 | 6 uV (0x7FF) | 292 / 753 |
+| ss_cold | 61.233 / 61.232 | 497.349 / 497.351 | 497.491 / 497.492 | 972.230 / 972.230 | 2 uV (0x7FF) | 256 / 750 |
+| ff_hot | 60.831 / 60.829 | 497.118 / 497.117 | 496.861 / 496.864 | 970.892 / 970.918 | 26 uV (0xFA0) | 283 / 771 |
+
+The setting is still not qualified, and for the same value: 0xFA0 at ff_hot reads 26 uV low, where the earlier start gave 29 uV. This is the third recorded attempt (1 ns step, 0.5 ns step, running start), and the reltol runs above show what would meet it, at 1.5 times the CPU time of every deck. The CPU times here are from eight simulations at once on the 8 logical cores.
+
 ## Earlier settings
 
 On the cells of 27f76fd, gear with a 2 ns step against a 1 ns reference moved one value by 364 uV at tt (0x800) and one by 114 uV at ff_hot (0xFA0), while the other ten agreed within 8 uV. With trap and a 5 ns step the tt deck agreed within 1 uV, and ss_cold within 14 uV. Those settings stopped decks that the present one carries (`doc/notes/whole_circuit.md`), so they were left.
