@@ -27,6 +27,19 @@ Cwire_stack1 stack1 vss 3f
 Cwire_stack2 stack2 vss 3f
 .ends phase_nand3
 
+.subckt phase_oai21 a b c y vdd vss
+XMna y a stack vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMnb stack b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMnc stack c vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpb y b pstack vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpc pstack c vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* LOCAL WIRE
+Cwire_stack stack vss 3f
+Cwire_pstack pstack vss 3f
+.ends phase_oai21
+
 * OFF SENSE
 * The output of phase_sense_low rises only once its input is near an lv nMOS threshold,
 * where an nMOS switch with its source at 0 V is off. phase_sense_high is the pMOS mirror.
@@ -47,8 +60,10 @@ Xclk_in clk clkb vdd vss phase_inv
 Xclk_buf clkb ck vdd vss phase_inv
 
 * RESET REQUEST
-* Reset starts only once hold_bank reports every demux gate off.
-Xrst_set ck dmx_off rst_set_n vdd vss phase_nand2
+* Reset starts only once hold_bank reports every demux gate off, and then holds to the
+* falling edge. dmx_off drops inside reset when a channel is deselected, because its gate
+* leaves the tie at vlo, above the off-sense level, and it used to end reset after 10 ns.
+Xrst_set ck dmx_off rst_set rst_set_n vdd vss phase_oai21
 Xrst_set_inv rst_set_n rst_set vdd vss phase_inv
 
 * RESET DRIVERS

@@ -136,6 +136,12 @@ To push gap_rst_smp_ns past 2 ns we gave the nMOS of `phase_sense_low` L = 1 um,
 
 The deck carried its own `.temp 27` from its first hand runs, so its ss_cold and ff_hot figures were taken at 27 C, and the table of the slow-convert design below was too. Once the gaps became rows, `signoff sim` refused the figures at ss_cold and ff_hot for that reason. The line is gone, and the table above is from runs at 0 C and 70 C.
 
+### Reset cut short at a slot change
+
+Reset was `ck` AND `dmx_off`, so it ended whenever `dmx_off` fell. At a slot change the select latches open in reset, and the channel that is deselected leaves its tie with its gate at vlo, above the off-sense level, until its long pull-down takes it below. At ff_hot that made `dmx_off` fall about 4 ns into reset and ended reset after about 10 ns. `mid` and the top plate then sat 5.6 mV under vlo when the sampling switch opened (492.5 against 498.1 mV at tap 8), the new channel's gate stopped at 0.386 V instead of `mid`, and the first share of every slot pulled both the new channel and the one before it down (by 556 and 494 uV). At tt the same cycle ended reset 18 uV under vlo. We found it in a 12 us copy of the static ff_hot above deck with the hold nodes, `mid` and the demux gates written every time point (by hand on the cells of 49bb45e). The per-period drift of that deck and its mean held value 464 to 472 uV below the value after a refresh both came from it.
+
+The reset request is now an OAI21 with its own output fed back, so once set it holds to the falling edge whatever `dmx_off` does. The same copy of the deck on the new cell keeps `rst` high through the change cycle, ends reset 11 uV under vlo, and the new channel's first share rises toward its code (498.375 to 498.753 mV). The phase_gen bench reads the same gaps as before at tt, ss_cold and ff_hot (`signoff sim signoff/toboggan_bias.toml phase_gen`, schematic). A deselected gate at vlo does not conduct, because its hold and `mid` sit within one segment of vlo during reset.
+
 ## Slow convert edge, tried and not taken
 
 We tried a design that takes the four short gaps from one slow node. The last stage of cnv was made weak in both directions (a 0.15/2 um pMOS and a 0.15/6 um nMOS), so cnv ramps over about 9 ns, and dac_drivers sensed it at two levels: `early` near an nMOS threshold opened the lo switches and `late` near vdd less a pMOS threshold closed the hi switches. The off senses in phase_gen got a long weak device so they trip deeper on the rst and rstb ramps. Schematic, `benches/phase_gen.sp` run by hand:
