@@ -18,6 +18,7 @@ REFERENCE = 1.0
 SETTLED_SHARE = 0.9375   # top plate and lsb at fine code 255, as a fraction of the segment
 LEVELS = {"low": 0, "mid": 8, "high": 15}
 FREQUENCIES = (1e5, 1e6)
+LEAKAGE_RSHUNT = 1e18
 UNIT_SIDE, BRIDGE_SIDE, TRIM_SIDE = 6.40, 6.61, 1.24
 
 
@@ -123,6 +124,9 @@ def capacitance_figures(top, top_high, unit, bridge, trim_unit, trim):
 
 def deck(header, netlist_path, trim, vector_list):
     lines = ["* floating-network leakage by device group", f".include {header}", f".include {netlist_path}",
+             "* The 1 Tohm shunt of the sign-off options would put 1 pA per volt on every ammeter node",
+             "* and trim plate, which the sums would count as leakage, so this deck solves without it.",
+             f".option rshunt={LEAKAGE_RSHUNT:g}",
              ".param level=0 vlo_level=0 vhi_level=0 other_level=1 demux=1",
              "Vsup vdd 0 {vdd}", "Vpp vpp 0 {2*vdd-0.15}",
              "Vvlo vlo 0 {vlo_level}", "Vvhi vhi 0 {vhi_level}",
@@ -135,10 +139,12 @@ def deck(header, netlist_path, trim, vector_list):
               "Xcore vlo vhi " + " ".join(["vdd"] * 8) + " " + " ".join(["0"] * 8),
               "+ " + " ".join(["0"] * 8) + " " + " ".join(["vdd"] * 8),
               "+ rst rstb rst rstb smp smpb trim0 trim1 trim2 trim3 trim4 mid vpp vdd 0 dac_core",
-              "* rstb of hold_bank is held low, so its select latches stay transparent through their pMOS",
-              "* and keep channel 0 selected, while rst stays low and keeps the gate tie off.",
-              "Vhold_rstb hold_rstb 0 0",
-              "Xhold mid vdd 0 0 0 rst hold_rstb dmx dmxb dmx_off vpp out0 out1 out2 out3 vdd 0 hold_bank",
+              "* Sources hold the select latches of hold_bank with channel 0 selected, so rst and rstb stay in",
+              "* their share state. With rstb low instead, the lv pMOS of every gate tie would conduct and join",
+              "* its tie node to mid, with its gate current and capacitance.",
+              "Xhold mid vdd 0 0 0 rst rstb dmx dmxb dmx_off vpp out0 out1 out2 out3 vdd 0 hold_bank",
+              "Vlatch0 xhold.xch0.latch 0 {vdd}", "Vlatch1 xhold.xch1.latch 0 0",
+              "Vlatch2 xhold.xch2.latch 0 0", "Vlatch3 xhold.xch3.latch 0 0",
               "* Sources hold the network at its settled level through 100 MH, so every device current",
               "* is leakage and the network still floats at the probe frequencies. A resistor would let",
               "* the leakage move a floating top plate by tenths of a volt at ff_hot.",

@@ -136,3 +136,11 @@ def test_parse_fails_on_missing_or_garbled_current():
         leakage_bench.parse(text.replace("= 1.000000e-12", "= nan1", 1), VECTORS)
     with pytest.raises(leakage_bench.BenchError):
         leakage_bench.parse(text.split("level high")[0], VECTORS)
+
+
+def test_deck_holds_the_share_state_without_the_solver_shunt():
+    lines = leakage_bench.deck("/h", "/n", 5, VECTORS).splitlines()
+    assert lines.index(".option rshunt=1e+18") > lines.index(".include /h")
+    hold = next(line for line in lines if line.startswith("Xhold "))
+    assert " rst rstb dmx dmxb " in hold
+    assert "Vlatch0 xhold.xch0.latch 0 {vdd}" in lines and "Vlatch3 xhold.xch3.latch 0 0" in lines
