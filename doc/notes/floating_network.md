@@ -28,13 +28,13 @@ A hand-run deck of the whole circuit at ss_cold, with static selects at code 0xF
 
 ## Span trim
 
-Each trim bit is a `dac_trim_bit` slice, instantiated once per bit next to its 1 to 16 trim cap_cmim units. A bit that is on closes XMground, which ties its plate to vss. A bit that is off closes XMtie, which ties its plate to the top plate, so no plate floats. Both are minimum hv nMOS (0.3/0.45 um), so the one that is off leaks little with the whole top-plate voltage across it. A static level shifter per bit (an lv inverter, hv pull-downs and weak hv pull-ups from `vpp`) drives both gates. XMground settles a 40 fF plate in under 1 ns.
+Each trim bit is a `dac_trim_bit` slice, instantiated once per bit next to its 1 to 16 trim cap_cmim units. A bit that is on closes XMground, which ties its plate to vss. A bit that is off closes XMtie, which ties its plate to the top plate, so no plate floats. Both are minimum hv nMOS (0.3/0.45 um), so the one that is off leaks little with the whole top-plate voltage across it. A static level shifter per bit (an lv inverter, hv pull-downs and weak hv pull-ups from `vpp`) drives both gates. XMground settles a 40 fF plate in under 1 ns. At ff_hot and 1 V an off device leaks 2.6 pA at L = 0.45 um and 0.2 pA at 0.7 um (attempt 2 below, which is not in the cells).
 
 ## Leakage bench
 
 `scripts/leakage_bench.py` is the `leakage` command bench. It copies the netlist that signoff supplies, puts a 0 V source in every MOSFET terminal that sits on the network, and sums the sources of each group. A device with both terminals on the network adds its channel current in and out, so each group reads its gate, junction and off currents. Positive current leaves the network.
 
-The deck holds the share state at fine code 255, with every bottom plate on vhi, the reset dummies on and channel 0 selected. `mid` and `lsb` are held at the settled level through 100 MH from a source, and the other three hold nodes at the opposite end of the range. `vpp` is 2·vdd − 0.15 V and the trim code is the committed one.
+The deck holds the share state at fine code 255, with every bottom plate on vhi, the reset dummies on and channel 0 selected. `rst` is low and `rstb` is high, and sources hold the select latch nodes of hold_bank (channel 0 selected). `mid` and `lsb` are held at the settled level through 100 MH from a source, and the other three hold nodes at the opposite end of the range. `vpp` is 2·vdd − 0.15 V and the trim code is the committed one. The deck sets `rshunt` to 1e18, because the 1 Tohm shunt of the sign-off options would put 1 pA per volt on every ammeter node.
 
 | Level | Segment | vlo (V) | vhi (V) | Network (V) |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ The first cut carried about 65 fF and drifted +0.57% and −0.77%. To split the 
 | sampling switch (2.7 fF per um of width) | 5.5 |
 | span trim, five slices | 4.0 |
 
-## Attempt with hv reset switches, not in the cells
+## Attempt 1, hv reset switches on the first pump
 
 We tried each reset switch as a minimum sg13_hv nMOS (0.3/0.45 um) gated from `vpp` through its
 own level shifter, beside a short lv pMOS on rstb (0.7 um on the top plate, 0.5 um on `lsb`). The
@@ -119,16 +119,99 @@ the reset at mid-scale at ss_cold. Note that the phase_gen bench measures gap_rs
 rstb, smp and smpb, and with switch gates behind level shifters it no longer sees the switches
 themselves. On the branch, a copy of the deck with the gates added read 2.51 to 4.66 ns.
 
+Attempt 2 below traces most of the demux and span-trim figures at the high level to the bench.
+
+## Attempt 2, hv reset switches on a stronger pump
+
+Attempt 2 ran on a side branch (commit 5946cf8 of branch helper-leak3), which is not merged: its cells are not on main, for the charge figures below. It kept the hv reset of attempt 1 and gave the pump the charge it needs:
+
+- The top-plate and lsb reset nMOS are minimum sg13_hv devices (0.3/0.45 um) with a shared gate `rst_gate` from a level shifter on `vpp`, beside lv pMOS on rstb (0.7 um on the top plate, 0.5 um on `lsb`).
+- The shifter is released from `rst_early`, an inverter of rst that trips near the top of the rst ramp, so the hv gate falls well ahead of the sampling gate. Each shifter pull-up runs through a pMOS on the lv input of its own side, which starves it while that side is pulled down and so cuts the crowbar charge from `vpp`.
+- A 1.5 um square cap_cmim on rstb stands in for the lv gate area taken off it, so the gap to the sampling switch, which the weak rstb pull-up in phase_gen sets through its load, stays at least 2 ns.
+- The gate_pump capacitors go from 0.49 to 0.98 pF (25.5 um square).
+- The span-trim switches go to L = 0.7 um.
+
+### Leakage bench errors
+
+On these cells the bench as it stood read 80.8 pA at ff_hot and the high level, 63.8 pA of it on the demux side. Most of that was the bench:
+
+- It held rstb of hold_bank low to keep the select latches transparent. That turned on the lv pMOS of every gate tie, so the gate current of that pMOS with its channel 1 V above its gate (about 7 pA a slice at ff_hot) and the leakage of the tie node counted on `mid`. The four tie nodes also added about 16 fF to the capacitance probe at the mid and high levels, where the pMOS conducts. In share rstb is high and the pMOS is off.
+- The 1 Tohm `rshunt` of the sign-off options adds 1 pA per volt on every ammeter node, trim plate and tie node, 33 to 35 pA at ff_hot and the high level. It made up nearly all of the 35 to 43 pA that tt and ss_cold read.
+
+The bench of 938fa99 (on main as b7275d7) holds the select latch nodes with sources, keeps rst and rstb in their share state and sets `rshunt` to 1e18. Hand-run copies of the old bench deck at ff_hot and the high level, on the cells of 5946cf8, separate the two errors. For the share state the copies swept rstb of hold_bank from 0 V to vdd in a DC sweep, so that the latches closed on channel 0.
+
+| rstb of hold_bank | `rshunt` (ohm) | Total (pA) |
+|---|---|---|
+| low, as in the old bench | 1e12 | 80.8 |
+| low | 1e18 | 47.9 |
+| swept to vdd | 1e12 | 44.1 |
+| swept to vdd | 1e18 | 8.9 |
+
+The bench of 938fa99 reads 8.94 pA at this point, the same as the last row.
+
+### Results
+
+Schematic, cells of 5946cf8 against those of 600984f (main). The figures of 5946cf8 come from `signoff sim signoff/toboggan_bias.toml BENCH --corner C` unless marked "hand", which means the bench script of this branch run by hand on the netlist and corner header that signoff writes. Those of 600984f are from the CI run of 0c352f0 unless marked "hand". For the hand runs on 600984f we took the netlist that signoff wrote for 5946cf8 and put in the dac_core and gate_pump of 600984f, stripped of comments as signoff strips them.
+
+| Figure | Bench | Corner | 600984f | 5946cf8 |
+|---|---|---|---|---|
+| worst leakage total (pA), bench of 5946cf8 | leakage | tt / ss_cold / ff_hot | 42.8 / 35.3 / 712.5 | 41.3 / 35.0 / 80.8 |
+| worst leakage total (pA), bench of 938fa99 | leakage | tt / ss_cold / ff_hot | 14.4 / 0.44 / 697.8 (hand) | 2.78 / 0.33 / 28.5 |
+| non-MIM capacitance, worst level (fF), bench of 5946cf8 | leakage | tt / ss_cold / ff_hot | 48.0 / 47.8 / 48.1 | 46.5 / 46.2 / 46.7 |
+| non-MIM capacitance, worst level (fF), bench of 938fa99 | leakage | tt / ss_cold / ff_hot | 32.7 / 32.8 / 33.4 (hand) | 31.2 / 31.2 / 31.9 |
+| vpp_ratio | startup | ss_cold / ff_hot | 1.869 / 1.810 | 1.923 / 1.857 |
+| vpp at 20.1 us (V) | startup | ss_cold / ff_hot | | 2.077 / 2.452 |
+| share_tau_ns | startup | ss_cold / ff_hot | | 18.5 / 7.9 |
+| gap_dmx_rst_ns | phase_gen | tt / ss_cold / ff_hot | 23 to 28, met | 23.25 / 26.54 / 23.87 |
+| gap_dmx_plate_ns | phase_gen | tt / ss_cold / ff_hot | 23 to 28, met | 23.79 / 27.48 / 24.23 |
+| gap_rst_smp_ns | phase_gen | tt / ss_cold / ff_hot | 2.04 to 3.17, met | 2.111 / 3.271 / 2.093 |
+| charge_net_fc, worst level | charge | tt | 1.000 | 1.268 (hand) |
+
+The leakage groups at ff_hot on the bench of 938fa99, in pA:
+
+| Group | low | mid | high |
+|---|---|---|---|
+| top-plate reset | −4.02 | −2.04 | −0.63 |
+| lsb reset | −2.42 | −1.43 | −0.41 |
+| sampling switch | 0.001 | 0.005 | 0.008 |
+| span trim | 0.67 | 0.90 | 1.02 |
+| demux side | −22.75 | 1.43 | 8.95 |
+| total | −28.52 | −1.13 | 8.94 |
+
+At the low level the demux side is mostly the tie of channel 0, whose lv nMOS puts −9.6 pA into `mid`. We read it as leakage from the demux gate at `vpp` through the hv half of the tie into the tie node, which sat at 1.14 V at the high level in a hand-run copy of the deck. Each lv tie pMOS adds about −2.2 pA with its gate at vdd over `mid` at 0.06 V. At the high level the three demux switches that are off give 3.2 pA each. On the cells of 600984f the lv reset switches still give 492.4 and 221.5 pA at ff_hot and the low level, so the hv reset, not the bench, is what brings ff_hot under the line. We made no device smaller or larger for the leakage, because the corrected bench meets the line at every corner and level with 21 pA to spare.
+
+The phase_gen bench reads gap_rst_smp_ns on rst, rstb, smp and smpb. A hand-run copy of its deck on the cells of 5946cf8 also read the gates, each taken as off at half its own swing (`vpp`/2 for the hv gates, vdd/2 for rstb). The sampling gate falls 2.60, 4.16 and 2.43 ns after rstb rises at tt, ss_cold and ff_hot (first cycle of the two, which is the smaller), and `rst_gate` falls 4.37, 5.75 and 4.01 ns ahead of the sampling gate, so the lv pMOS on rstb sets the gap.
+
+Charge bench at tt, weighted charge a cycle in fC. `scripts/charge_bench.py` starts its three decks at once, so we ran it by hand through a wrapper that runs two at a time, on the netlist that signoff writes for these cells and the tt header. On the cells of 600984f the same run reproduces the CI figures (1.000 fC, −399 to +393 uV).
+
+| Group | 600984f vlo0 | 600984f mid | 600984f top | 5946cf8 vlo0 | 5946cf8 mid | 5946cf8 top |
+|---|---|---|---|---|---|---|
+| reset | +0.321 | −0.293 | +0.569 | +0.075 | +0.071 | +0.369 |
+| lsb_reset | −0.014 | −0.012 | +0.014 | −0.022 | −0.013 | +0.003 |
+| sampling | −0.539 | −0.536 | −0.087 | −0.529 | −0.524 | −0.079 |
+| trim | −0.293 | −0.282 | −0.040 | −0.366 | −0.349 | −0.040 |
+| demux_channel | +0.377 | +0.367 | +0.395 | +0.401 | +0.345 | +0.386 |
+| demux_overlap | −0.164 | −0.165 | −0.192 | −0.167 | −0.167 | −0.194 |
+| tie | −0.651 | −0.079 | −0.003 | −0.660 | −0.120 | +0.010 |
+| net | −0.964 | −1.000 | +0.656 | −1.268 | −0.758 | +0.454 |
+| fixed-point error (uV) | −399.3 | −337.4 | +393.1 | −745.3 | −71.1 | +321.9 |
+| last step (uV) | −10.5 | −8.8 | +14.9 | −23.6 | −1.3 | +11.6 |
+
+The hv reset leaves +0.07 fC at vlo = 0 V and at mid-scale, where the lv reset left +0.32 and −0.29 fC, so the reset charge no longer depends on the code below the top segment. On the lv reset the +0.32 fC at vlo = 0 V happened to offset part of the sampling, trim and tie groups. Without it the net there grows from −0.96 to −1.27 fC, and the fixed point at 0x0FF moves from −399 to −745 uV, over the 490 uV function limit. The trim group at fine code 255 grows by about 0.07 fC with the longer trim switches, which we take to be their larger capacitance moving with the network. The trim code was not searched again for these cells.
+
+We have not run the function, static, settle, droop, power or noise rows on these cells, the start-up bench at tt, the charge bench at ss_cold and ff_hot, or any bench on an extracted netlist.
+
 ## Failures met
 
 - The first capacitance probe let the network float on 1 Tohm. At ff_hot the top plate settled where its leakage balanced (0.43 V instead of 0.996 V at the high level), and the low level read 44.8 fF of non-MIM capacitance instead of 38.8 fF. The network is now held through 100 MH, which is a short at DC and open at the probe frequencies.
 - The level-shifter latches made the operating point fall back to a transient one. Every latch node now gets a `.nodeset` from its input, and the operating point converges by gmin stepping at every corner.
 - At ff_hot and the low level the off switches' conductance moved Im(Z) at 10 kHz by 1.7% against 100 kHz, so the bench stopped on its own flatness check. It now reads at 100 kHz and 1 MHz. The tt figures did not move (47.96 fF of non-MIM capacitance at mid-scale either way).
 - In the first hand-run τ deck the hold_bank select latches were closed (rst low) at the operating point, which left them in an arbitrary state, and the top plate shared with every hold node. A static bench must keep those latches open.
+- The leakage bench held rstb of hold_bank low to keep its select latches open. After the gate tie was added to hold_bank, this turned on the lv pMOS of every tie, whose gate current and tie node then counted on `mid` (37 to 39 pA at ff_hot and the high level, and about 16 fF of non-MIM capacitance at tt). Sources on the latch nodes now keep channel 0 selected with rstb high.
+- The bench counted the 1 Tohm `rshunt` of the sign-off options on each of its 29 ammeter nodes and on the trim plates and tie nodes, 33 to 35 pA at ff_hot and the high level. The deck now sets `rshunt` to 1e18, and its operating point still converges at every corner.
 
 ## Open
 
-- The total at ff_hot and the low level is 712.5 pA against 50 pA (`signoff sim ... leakage`, cells of 27f76fd, schematic), from the lv top-plate and lsb reset switches. At tt and ss_cold the worst totals are 42.8 and 35.3 pA.
-- The non-MIM capacitance is 33 to 48 fF against 12 fF at every corner (same runs). The wire estimates alone are 14 fF.
-- `vpp` at ss_cold falls about 40 mV with the new level shifters, to 2.05 to 2.07 V after 12 us, below the 2.1 V that the share τ at the top code assumes. The start-up row has not been run with this load.
-- The function, static, settle, droop and power rows have not been run with these switches.
+- The cells on main keep the lv reset switches. On them the corrected bench reads 14.4, 0.44 and 697.8 pA at tt, ss_cold and ff_hot (worst level; at ff_hot the low level, 492.4 pA from the top-plate reset and 221.5 pA from the lsb reset), and 32.7, 32.8 and 33.4 fF of non-MIM capacitance (`signoff sim signoff/toboggan_bias.toml leakage --corner tt,ss_cold,ff_hot` on b7275d7, schematic). The leakage line stays missed at ff_hot after two recorded attempts, and the non-MIM line at every corner.
+- Attempt 2 meets the leakage line (28.5 pA at ff_hot, side branch, schematic), but on its cells the charge bench at tt reads a worst net of 1.268 fC and a fixed point of −745 uV at 0x0FF, over the 490 uV function limit, against 1.000 fC and −399 uV on the lv reset. The hv reset would need a charge balance of its own before it can go into the cells. The trim code was not searched again for it.
+- The function, static, settle, droop, power and noise rows have not been run on the cells of attempt 2, nor the start-up bench at tt and the charge bench at ss_cold and ff_hot.
