@@ -16,22 +16,23 @@ XMgo_na go_n cnv go_stack vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 XMgo_nb go_stack keep vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMgo_pa go_n cnv vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMgo_pb go_n keep vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMgo_n go go_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMgo_p go go_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * OFF SENSE
-* Each output rises only once the other switch's nMOS gate is near an lv threshold,
-* which gives the break-before-make gap from the sensed gate level.
+* Each output rises only once the other switch's nMOS gate is near an lv threshold.
 XMlo_off_n lo_off lo vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; strong, holds lo_off low until lo is near threshold
 XMlo_off_p lo_off lo vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMhi_off_n hi_off hi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as lo_off
 XMhi_off_p hi_off hi vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * HI SWITCH GATES
-XMhib_na hib go hib_stack vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMhib_nb hib_stack lo_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMhib_pa hib go vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMhib_pb hib lo_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The stack is weak against the cnv pMOS, so hib falls only near the top of the slow cnv ramp,
+* while go_n switches the lo gates near mid-rail.
+XMhib_na hib cnv hib_stack1 vss sg13_lv_nmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, late trip
+XMhib_nb hib_stack1 keep hib_stack2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMhib_nc hib_stack2 lo_off vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMhib_pa hib cnv vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; strong, hi turns off early in the cnv fall
+XMhib_pb hib keep vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMhib_pc hib lo_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMhi_n hi hib vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; up to four switch pairs
 XMhi_p hi hib vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -53,10 +54,10 @@ Cwire_lo lo vss 2f
 Cwire_bit_n bit_n vss 3f
 Cwire_go_n go_n vss 3f
 Cwire_go_stack go_stack vss 3f
-Cwire_go go vss 3f
 Cwire_lo_off lo_off vss 3f
 Cwire_hi_off hi_off vss 3f
-Cwire_hib_stack hib_stack vss 3f
+Cwire_hib_stack1 hib_stack1 vss 3f
+Cwire_hib_stack2 hib_stack2 vss 3f
 Cwire_lob_stack lob_stack vss 3f
 .ends driver_slice
 

@@ -47,8 +47,11 @@ Xclk_in clk clkb vdd vss phase_inv
 Xclk_buf clkb ck vdd vss phase_inv
 
 * RESET REQUEST
-* Reset starts only once hold_bank reports every demux gate off.
-Xrst_set ck dmx_off rst_set_n vdd vss phase_nand2
+* The request clears convert once hold_bank reports every demux gate off. Reset itself waits
+* until cnv is sensed low, so the code latches open only after every bottom plate is back on vlo.
+Xrequest ck dmx_off request_n vdd vss phase_nand2
+Xcnv_low cnv cnv_low vdd vss phase_sense_low
+Xrst_set ck dmx_off cnv_low rst_set_n vdd vss phase_nand3
 Xrst_set_inv rst_set_n rst_set vdd vss phase_inv
 
 * RESET DRIVERS
@@ -85,15 +88,20 @@ Xsmp_off smp_low smpb_high smp_off_n vdd vss phase_nand2
 * CONVERT LATCH
 * Set once the sampling switch is sensed off, cleared by the reset request.
 Xconvert_set smp_off_n convert_n convert vdd vss phase_nand2
-Xconvert_clear convert rst_set_n convert_n vdd vss phase_nand2
+Xconvert_clear convert request_n convert_n vdd vss phase_nand2
 Xcnvb convert cnvb vdd vss phase_inv
-Xcnv cnvb cnv vdd vss phase_inv
+
+* CONVERT DRIVER
+* Both devices are weak, so cnv ramps over several ns each way. The driver slices switch their
+* lo gates near mid-rail and their hi gates near the top of the ramp, and share waits for the top.
+XMcnv_p cnv cnvb vdd vdd sg13_lv_pmos w=0.15u l=1.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMcnv_n cnv cnvb vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * SHARE START
-Xcnv_seen cnv cnv_seen_n vdd vss phase_inv
-Xshare_1 cnv_seen_n share_1 vdd vss phase_inv
-Xshare_2 share_1 share_n vdd vss phase_inv
-Xshare_3 share_n share vdd vss phase_inv
+* share_n falls once cnv is near vdd less a pMOS threshold.
+XMcnv_high_n share_n cnv vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; longer than minimum, trips nearer the top
+XMcnv_high_p share_n cnv vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xshare share_n share vdd vss phase_inv
 
 * DEMUX
 Xdmx_gate clkb share smp dmx_n vdd vss phase_nand3
@@ -104,6 +112,7 @@ Xdmxb dmx dmxb vdd vss phase_inv
 Cwire_ck ck vss 3f
 Cwire_clkb clkb vss 2f
 Cwire_rst_set_n rst_set_n vss 3f
+Cwire_request_n request_n vss 3f
 Cwire_convert convert vss 3f
 
 
@@ -116,8 +125,7 @@ Cwire_smp_low smp_low vss 3f
 Cwire_smpb_high_n smpb_high_n vss 3f
 Cwire_smpb_high smpb_high vss 3f
 Cwire_smp_off_n smp_off_n vss 3f
-Cwire_cnv_seen_n cnv_seen_n vss 3f
-Cwire_share_1 share_1 vss 3f
+Cwire_cnv_low cnv_low vss 3f
 Cwire_share share vss 3f
 Cwire_dmx_n dmx_n vss 3f
 Cwire_rst_low rst_low vss 3f
