@@ -2,23 +2,25 @@
 
 ## Design
 
-Every phase edge is taken from a clock edge through a few ordinary gates, and every gap between two switches from the sensed gate of the first one. There is no RC one-shot, no delay capacitor and no current-starved stage. The only slow nodes are rst and rstb, whose last drivers are deliberately weak.
+Every phase edge is taken from a clock edge through a few ordinary gates, and every gap between two switches from the sensed gate of the first one. There is no RC one-shot, no delay capacitor and no current-starved stage. The only slow nodes are rst, rstb and cnv, whose last drivers are deliberately weak.
 
 | Phase | Starts when | Ends when |
 |---|---|---|
-| reset (rst, rstb) | clock high and `dmx_off` high (every demux gate sensed off) | clock low; rst then falls over a few ns |
+| reset (rst, rstb) | clock high, `dmx_off` high (every demux gate sensed off) and cnv sensed low | clock low; rst then falls over a few ns |
 | sampling switch off (smp, smpb) | clock low and both reset gates sensed off | share starts |
-| convert (cnv, cnvb) | both sampling gates sensed off (a set-reset latch) | the next reset request |
-| share (smp, then dmx) | cnv sensed high, after three more inverters | the rising clock edge (dmx falls first) |
+| convert (cnv, cnvb) | both sampling gates sensed off (a set-reset latch); cnv then ramps over several ns | the next reset request (clock high and `dmx_off` high) |
+| share (smp, then dmx) | cnv sensed near the top of its ramp | the rising clock edge (dmx falls first) |
 | dummy reset (rstd, rstdb) | both reset gates sensed off | reset gates sensed on |
 
 A gate is sensed off by a skewed inverter on the switch's own gate net. `phase_sense_low` has a 1 um nMOS against a 0.15 um pMOS, so its output rises only once an nMOS gate is near an lv threshold, which is where an nMOS switch with its source at 0 V turns off. `phase_sense_high` is its mirror for a pMOS gate. `rstdb` is the sensed "reset off" signal and also enables the sampling switch drop.
 
-The reset drivers have a strong pull-up on rst and a strong pull-down on rstb, so reset starts quickly. The pull-down of rst (0.15/5 um) and the pull-up of rstb (0.45/5 um) are weak, so the reset switch turns off over about 5 ns (80% to 20% of rst) and the sense waits for the end of that ramp. This is the only long-channel device pair in the block, and it is an output stage, not a delay stage.
+The reset drivers have a strong pull-up on rst and a strong pull-down on rstb, so reset starts quickly. The pull-down of rst (0.15/5 um) and the pull-up of rstb (0.45/5 um) are weak, so the reset switch turns off over about 5 ns (80% to 20% of rst) and the sense waits for the end of that ramp. Like the cnv driver below, this pair is an output stage, not a delay stage.
+
+The last stage of cnv is weak both ways (a 0.15/1.2 um pMOS and a 0.15/8 um nMOS), so cnv ramps over several ns after the convert latch switches. Its ramp sets the three short gaps. Share waits for a sense of cnv near the top (a 2 um pMOS against a 0.15/0.5 um nMOS), and the driver slices switch their lo gates near mid-rail and their hi gates near the top. At the end of convert the reset waits for cnv sensed low, so the code latches open only once every bottom plate is back on vlo (see Gap attempt 2).
 
 `hold_bank` reports `dmx_off` from a NOR of the four demux gates built from sg13_hv devices (four 0.6/0.45 um nMOS in parallel, four minimum hv pMOS in series), because the gates swing to `vpp`. It trips near an hv nMOS threshold. This replaces the inverter from `dmx` that stood in before. The demux gate drive of `hold_bank` is being redesigned on its own, and that design will bring its own sense.
 
-`dac_drivers` is eight instances of `driver_slice`, one a bit. A slice holds the code latch (transparent while rst is high), a NAND of cnv and the latched bit, and two cross-coupled NAND paths. The hi gates can turn on only once `lo` is sensed below an nMOS threshold, and the lo gates only once `hi` is. The sense watches the nMOS gate because it is the last of each pair to turn off (the pMOS gate is driven one inverter earlier). The starved delay (XM5, XM6 with L of 4 and 10 um) is gone.
+`dac_drivers` is eight instances of `driver_slice`, one a bit. A slice holds the code latch (transparent while rst is high), a NAND of cnv and the latched bit (`go_n`, tripping just above mid-rail) for the lo gates, and a skewed NAND3 of cnv, the latched bit and the lo sense that drives `hib`. The NAND3 has a 1 um pMOS on cnv against a stack with a 0.15/3 um nMOS, so `hib` falls only near the top of the cnv ramp, and then slowly. The hi gates can still turn on only once `lo` is sensed below an nMOS threshold, and the lo gates only once `hi` is, so the order holds whatever the ramp. The sense watches the nMOS gate because it is the last of each pair to turn off (the pMOS gate is driven one inverter earlier). The starved delay (XM5, XM6 with L of 4 and 10 um) is gone.
 
 `dac_core` has equal 2 um nMOS and pMOS reset devices on the top plate and equal 1 um devices on the lsb node, to balance the two overlaps after cut-off. The half-size reset dummies are removed (see below), so `rstd` and `rstdb` have no load in `dac_core`. The ports stay.
 
@@ -154,6 +156,64 @@ We tried a design that takes the four short gaps from one slow node. The last st
 | gap_hi_lo_ns | 2.73 | 2.05 | 4.00 |
 
 Every gap met 2 ns, but the 2.3 us bench rose from about 58 to 87 CPU s, because the gaps split the fast edges after the falling clock edge into four groups of 30 to 40 time points each. The long weak devices also kicked cnv to -0.40 V and 1.46 V at tt when cnvb switched. With a cycle already near 15 CPU s the whole-circuit benches would not fit in CI, so this design is not in the cells. The four gaps stay under 2 ns and stand in `signoff/pending`.
+
+## Gap attempt 2
+
+The second attempt again takes the short gaps from a slow cnv, but with fewer separate events than the first and with the reset waiting for the end of the cnv fall. The cells of eba247d carry it.
+
+- The last stage of cnv is a 0.15/1.2 um pMOS and a 0.15/8 um nMOS. The off senses in phase_gen keep their sizes.
+- In each driver slice, `go_n` keeps its sizes and trips just above mid-rail, so the lo gates open after the 50% crossing of cnv that the bench reads. The inverter after `go_n` is gone, and `hib` comes from a NAND3 of cnv, the latched bit and `lo_off`, with a 1 um pMOS on cnv and a stack whose cnv device is 0.15/3 um. It trips near the top of the cnv ramp and then pulls `hib` down slowly, which adds to the gap.
+- Share starts from a sense of cnv near the top (`share_n`, a 2 um pMOS against a 0.15/0.5 um nMOS), so the hi gates and the sampling switch close within about a nanosecond of each other and cost one group of time points, not two. The two inverters of the old share chain are gone.
+- The reset request (`request_n`) clears the convert latch, and rst rises only once cnv is sensed low by `phase_sense_low`. The reason is given under design failures below.
+
+Every gap still starts from a sensed level, and the lo and hi gates still wait for the sensed gate of the other side. The length of the three short gaps, however, comes from the cnv ramp between two trip levels, not from the switch gates themselves, as in the first attempt.
+
+### Gaps
+
+Schematic, cells of eba247d, `signoff sim signoff/toboggan_bias.toml phase_gen --corner tt,ss_cold` and then `--corner ff_hot`, beside the same bench on the cells of main (1925876) run the same way today:
+
+| Figure | tt | ss_cold | ff_hot | main tt | main ss_cold | main ff_hot |
+|---|---|---|---|---|---|---|
+| gap_dmx_rst_ns | 43.62 | 50.11 | 45.54 | 23.23 | 26.68 | 23.80 |
+| gap_dmx_plate_ns | 35.82 | 43.40 | 34.50 | 23.77 | 27.62 | 24.16 |
+| gap_rst_smp_ns | 2.05 | 3.16 | 2.03 | 2.05 | 3.17 | 2.04 |
+| gap_rst_dummy_ns | 1.78 | 2.72 | 1.84 | 1.78 | 2.72 | 1.84 |
+| gap_smp_cnv_ns | 7.61 | 9.60 | 6.83 | 0.57 | 0.97 | 0.40 |
+| gap_cnv_share_ns | 3.40 | 2.74 | 4.10 | 0.53 | 0.90 | 0.37 |
+| gap_hi_lo_ns | 3.12 | 2.11 | 4.79 | 0.20 | 0.35 | 0.14 |
+| rst_ramp_ns | 6.66 | 7.46 | 6.95 | 6.66 | 7.46 | 6.99 |
+| phase_gen_power_uw | 1.48 | 0.83 | 3.26 | 0.91 | 0.64 | 1.56 |
+| dac_drivers_power_uw | 0.96 | 0.40 | 3.20 | 0.55 | 0.43 | 0.80 |
+
+Every gap row is met at every corner. gap_hi_lo_ns at ss_cold (2.11 ns) and gap_rst_smp_ns at ff_hot (2.03 ns, unchanged) have the least margin. The bench reads gap_hi_lo_ns at the rising cnv edge at tt and ss_cold. Reset now starts about 20 ns later after the rising clock edge, which leaves it about 170 ns at ss_cold. The added power is crowbar current in the gates that see the slow cnv (eight `go_n` NANDs and eight `hib` NAND3s, the share sense and the low sense). It raises the tt total by about 1 uW against the 15 uW row. At tt cnv kicks to -0.19 V and 1.29 V when cnvb switches, against -0.40 V and 1.46 V with the first attempt.
+
+### Simulation cost
+
+The phase_gen bench at tt ran on these cells (merged with the latched reset request, below) and on the cells of b7275d7 side by side under the same load, about twelve other whole-circuit simulations on the 8 logical cores. It read cpu_s 101.97 (22.17 a cycle) against 82.85 (18.01 a cycle), 23% more (`signoff sim signoff/toboggan_bias.toml phase_gen --corner tt`, schematic). The charge bench at tt read 740 CPU s (20.57 a cycle) under that load, which is not comparable with the CI figures. At 23% more a cycle the whole-circuit benches of CI would use about 26,000 CPU s where they used 21,200 in the CI run of 0c352f0.
+
+### Design failures
+
+- Lo gates that opened before the 50% crossing of cnv. A `go_n` NAND skewed low (0.45 or 1 um nMOS) turned the lo gates off before cnv crossed mid-rail at ff_hot. The bench looks for the lo edge after that crossing, so it took the next cycle's edge and printed a gap of about -495 ns. `go_n` keeps its original sizes, which trip above mid-rail at every corner.
+- A latch that switched the plates while cnv was still high. With the slow cnv fall, a code latch that opens at the reset request would change its bit 10 to 15 ns before cnv leaves the top. A bit going from 1 to 0 would then get only the sense delay between its hi and lo gates, and a bit going from 0 to 1 would turn lo off and hi on before cnv fell. The bench holds its code, so it cannot see this. The reset now waits for cnv sensed low, which costs one more group of time points a cycle (see above).
+- Trip levels too close together. The first sizing used a plain skewed NAND for the late trip (0.6 um pMOS against two minimum nMOS) beside the original `go_n`. The two tripped within 0.1 V of each other on cnv, and the eight NANDs held cnv on a plateau near 0.7 V, so gap_hi_lo_ns stayed at 0.19 ns at tt. The 0.15/3 um device in the `hib` stack moved the late trip up and slowed the fall of `hib`.
+
+### Verdict
+
+The cells take attempt 2, because it meets three rows of the specification that two designs had missed, at a cost in CPU time on a CI that already misses its time (`ci_time` in `signoff/pending`). It is merged with the reset request of f3c3e77 (above): `rst_go`, the AND of `dmx_off` and `cnv_low`, feeds the OAI21 whose own output holds reset to the falling edge. On the merged cells the phase_gen bench reads, at tt, ss_cold and ff_hot (`signoff sim signoff/toboggan_bias.toml phase_gen --corner tt,ss_cold,ff_hot`, schematic, by hand on a copy of the merge):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gap_dmx_rst_ns | 43.705 | 50.301 | 45.625 |
+| gap_dmx_plate_ns | 35.821 | 43.381 | 34.514 |
+| gap_rst_smp_ns | 2.049 | 3.163 | 2.034 |
+| gap_rst_dummy_ns | 1.777 | 2.718 | 1.843 |
+| gap_smp_cnv_ns | 7.606 | 9.602 | 6.828 |
+| gap_cnv_share_ns | 3.400 | 2.751 | 4.097 |
+| gap_hi_lo_ns | 3.121 | 2.111 | 4.793 |
+| phase_gen_power_uw | 1.509 | 0.857 | 3.301 |
+| dac_drivers_power_uw | 0.962 | 0.403 | 3.193 |
+
+The charge bench at tt on the merged cells reads a worst net of 1.003 fC and fixed points of −407, −348 and +365 uV (vlo = 0 V, mid-scale, top), against 1.000 fC and −399 to +393 uV in the CI run of 0c352f0, so the slow convert leaves the charge balance as it was. gap_rst_dummy_ns is printed only, since the reset dummies were removed.
 
 ## Top-plate residue attempts
 
