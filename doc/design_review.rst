@@ -56,7 +56,9 @@ built yet the row says so, and the item stands in ``signoff/pending``.
      - serious
      - Budget line of 0.6 nA per bus. Low taps use nMOS only, high taps pMOS only, and short
        channels where the level allows.
-     - ``static`` row at ff_hot
+     - ``static`` bench figures ``tap_loading_vlo_below_uv``, ``tap_loading_vhi_below_uv`` and
+       their ``above`` pair (each bus against its unloaded tap over the end of the last share) at
+       every corner; ``static`` row (``doc/notes/static.md``)
    * - R7
      - Charge injection budgeted for one share, where the share system keeps q/C_s of charge left
        on the hold side every cycle.
@@ -119,7 +121,7 @@ built yet the row says so, and the item stands in ``signoff/pending``.
      - serious
      - The reset switch opens first and the sampling switch at least 2 ns later, on its own phase
        ``smp``, before convert.
-     - ``benches/phase_gen.sp`` figure ``rst_fall_to_smp_fall_ns``; ``function`` row
+     - ``phase_gen`` bench figure ``gap_rst_smp_ns`` at every corner; ``function`` row
    * - S4
      - The droop bench measured only a high channel, where pMOS junction leakage partly cancels.
      - serious
@@ -250,8 +252,8 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
      - A solver check at typical alone misses the ss_cold stop.
      - serious
      - The check runs at every corner. The setting is not qualified yet: at ff_hot 0xFA0 moves
-       29 uV against the reference, from reltol, and every other value agrees within 6 uV
-       (``make solver-check`` by hand on 575b68c, schematic; ``doc/notes/solver.md``).
+       26 uV against the reference, from reltol, and tt and ss_cold agree within 6 and 2 uV
+       (``make solver-check`` by hand on 1925876, schematic; ``doc/notes/solver.md``).
      - ``make solver-check``
    * - R29
      - vpp at 1.8 vdd is 1.94 V at ss_cold, short of what an hv switch at 1.06 V needs.
@@ -262,7 +264,9 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
    * - R30
      - A 20 ns convert phase from plain inverters needs hundreds of stages.
      - moderate
-     - Convert lasts a few gate delays, and the bottom plates settle through share.
+     - Convert is a few gate delays and one weak output stage, whose ramp of several ns sets the
+       convert, share and break-before-make gaps between two trip levels of cnv; the bottom
+       plates settle through share (``doc/notes/phase_gen.md``, 'Gap attempt 2').
      - ``phase_gen`` bench gaps
    * - R31
      - Slow ideal ramps left -0.14 and +0.17 mV from the demux, and the reset's off pMOS overlap
@@ -271,3 +275,48 @@ These cases changed the plan. Where a covering figure is not met yet, the row st
      - The reset gate ramps over about 5 ns with equal nMOS and pMOS widths. The residue is still
        150 to 420 uV after three recorded attempts (``doc/notes/phase_gen.md``).
      - ``charge`` bench at three levels, every corner
+
+Review of the corners
+---------------------
+
+Closing the transistor rows at ss_cold and ff_hot and running the crossings found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At a slot change the deselected demux gate leaves its tie above the off-sense level, so
+       ``dmx_off`` fell inside reset and ended it after about 10 ns at ff_hot; the top plate
+       stayed 5.6 mV under vlo, and the static row read 1292 uV there.
+     - serious
+     - The reset request is an OAI21 with its own output fed back, so reset holds to the falling
+       clock edge once it starts (``doc/notes/phase_gen.md``).
+     - ``static`` row at every corner (575 uV at ff_hot by hand on f3c3e77, missed, from the two
+       causes under C3); ``phase_gen`` bench gaps
+   * - C2
+     - The leakage bench held the select latches open through rstb, which turned on the lv pMOS
+       of every gate tie, and counted the 1 Tohm solver shunt on each of its ammeter nodes.
+     - moderate
+     - The bench holds the latch nodes with sources, keeps rst and rstb in their share state and
+       solves without the shunt (``doc/notes/floating_network.md``).
+     - ``leakage`` bench; ``tests/test_leakage_bench.py``
+   * - C3
+     - The buses of segment 7 end the share 111 to 470 uV under their unloaded taps when nearly
+       every bottom plate switches, while the static loading by off switches is under 25 uV.
+     - serious
+     - Not fixed. The ladder has no tap decoupling and about 50 kohm at a middle tap; a ladder at
+       twice the current is the next step (``doc/notes/static.md``).
+     - ``static`` bench tap loading figures; ``static`` row
+   * - C4
+     - The crossings of supply, temperature, MOS and passive corners move the self-timed gaps
+       and the switch charge away from the sign-off corners.
+     - serious
+     - ``make crossings`` runs the shortest bench of each block at six crossings, judged by the
+       rows of ``benches/crossings.toml``; misses there stand in ``signoff/pending``.
+     - ``doc/notes/crossings.md``

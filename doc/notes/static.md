@@ -1,0 +1,27 @@
+# Static at the corners
+
+The static bench runs two decks of four channels side by side: fine codes 252 to 255 of segment 7 (codes 0x7FC to 0x7FF, below the crossing at code 2048) and fine codes 0 to 3 of segment 8 (0x800 to 0x803, above it). The selects follow the round robin from sources, each hold starts 1 mV under its code, and the decks run four refresh periods (32 us) with the committed trim code 9. Each error is the mean held value over the last period against the ideal interpolation of the unloaded reference ladder. The bench also prints each bus against its unloaded tap over the last 20 ns of the last share (vlo against tap s, vhi against the boost tap above it), as review finding R6 asks.
+
+## Reset cut short at a slot change
+
+In the CI run of 0c352f0 the row read 1292 uV at ff_hot, and the mean held value of each channel sat about 470 uV under its value just after a refresh. The cause was phase_gen ending reset early at every slot change (`doc/notes/phase_gen.md`, 'Reset cut short at a slot change'). With the fix of f3c3e77, schematic, `signoff sim signoff/toboggan_bias.toml static --corner C` on a clone of f3c3e77 for each corner, by hand:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| error 0x7FC / 0x7FD / 0x7FE / 0x7FF (uV) | −348 / −337 / −327 / −324 | −257 / −245 / −218 / −204 | −575 / −558 / −549 / −546 |
+| error 0x800 / 0x801 / 0x802 / 0x803 (uV) | −391 / −375 / −359 / −357 | −320 / −291 / −256 / −242 | −477 / −458 / −446 / −444 |
+| error_uv (limit 490) | 391, met | 320, met | 575, missed |
+| last_period_drift_uv | 19 | 15 | 26 |
+| bus vlo / vhi, segment 7 deck (uV) | −211 / −248 | −368 / −470 | −111 / −123 |
+| bus vlo / vhi, segment 8 deck (uV) | +17 / +14 | +100 / +79 | +10 / +10 |
+| cpu_s | 2068 | 2081 | 2102 |
+
+ff_hot went from 1292 to 575 uV and its drift from 160 to 26 uV. tt and ss_cold moved by less than 30 uV.
+
+## What is left at ff_hot
+
+The segment 8 deck, whose buses sit within 10 uV of their taps, reads −444 to −477 uV at ff_hot. That is the fixed point that the switch charge sets at mid-scale. The charge bench gives fixed points of −621 to +401 uV over its three levels at ff_hot in the CI run of 0c352f0, and −357 uV at mid-scale at the crossing ff_hot_low_supply (`doc/notes/crossings.md`, 083cbc6); the charge row stands under `charge_injection` in `signoff/pending` after four recorded attempts.
+
+The segment 7 deck reads about 100 uV more, which is the bus figure of that deck: both buses end the share 111 to 123 uV under their unloaded taps. A DC deck of the whole circuit with the selects held, run by hand on the cells of 083cbc6 (schematic, not committed), put the loading by off switches at −16 to −23 uV at ff_hot and under 1 uV at tt and ss_cold, so most of the bus figure is dynamic: the buses have not settled back to the taps by the end of the share. We read it as follows, which no run has separated yet. In the segment 7 deck nearly every bottom plate moves between vlo and vhi each cycle, while in the segment 8 deck nearly every plate stays on vlo. The ladder has no decoupling on its taps, and a middle tap sees about 50 kohm from the 200 kohm ladder (8 segments of 12.45 kohm against the other 8), plus the transmission gate of the tap mux. With about 1 pF of bottom plates on a bus that gives a time constant near 50 ns, in a share of about 240 ns. The figure is largest at ss_cold (−470 uV), where the resistors are at their wcs corner and the transmission gates at mid-rail conduct least, and smallest at ff_hot.
+
+So the static row at ff_hot needs both the charge fixed point at mid-scale and the bus residue of segment 7 to move. A ladder at twice the current would roughly halve the bus residue, at about 5 uW more at tt against the 15 uW power row; it has not been tried.
