@@ -25,27 +25,29 @@ sequencer gives a written channel a 64-cycle burst and refreshes every channel e
 ## Results
 
 Every figure below comes from the transistor schematic of every block (no layout is drawn yet),
-run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit 0c352f0 on a clean clone
+run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit 9a4bf7f on a clean clone
 with an empty HOME, with span trim code 9, unless the Run column says otherwise. No figure comes
 from the model, which is not built yet.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| function.error_uv | at most 490 uV | 680 uV, missed (0xFA0 +680, 0x555 -477, 0x0FF -354, 0xAAA -45 uV) | tt | schematic | CI, 0c352f0 |
-| function.error_uv | at most 490 uV | 670 uV at ss_cold, missed; at ff_hot the 0xFA0 deck stopped at 19.55 us and the others read up to -706 uV | ss_cold, ff_hot | schematic | `signoff sim benches/design.toml function` by hand, 939571f |
-| function.latch_margin_ns | printed only | 58.8 ns | tt | schematic | CI, 0c352f0 |
-| function.cpu_s_per_cycle | at most 4 s (plan) | 17.1 s, missed | tt | schematic | CI, 0c352f0 |
-| noise.held_uv | at most 50 uV | 33.9, 32.2 and 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, 0c352f0 |
-| power.analog_uw | at most 15 uW | 8.12 uW, met | tt | schematic | CI, 0c352f0 |
-| startup.vpp_ratio | at least 1.8 | 1.862, 1.869 and 1.810, met | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
-| startup.share_tau_ns | printed only | 10.9, 19.2 and 8.2 ns at the top code | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
-| settle.error_uv | at most 120 uV | 1 uV, met | tt | schematic | CI, 0c352f0 |
-| droop.droop_8us_uv | at most 250 uV | not measured: the low deck stopped with 'timestep too small' at 17.76 us | ff_hot | schematic | CI, 0c352f0 |
-| static.error_uv | at most 490 uV | 398 and 293 uV met, 1292 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
-| charge.charge_net_fc | at most 0.1 fC (plan) | 1.000, 0.897 and 1.022 fC, missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
-| leakage.leak_pa | at most 50 pA (plan) | 42.8 and 35.3 pA met, 712.5 pA missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
-| leakage.non_mim_ff | at most 12 fF (plan) | 48.0, 47.8 and 48.1 fF, missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
-| phase_gen gaps | at least 2 ns (plan) | demux gaps 23 to 28 ns and gap_rst_smp 2.04 to 3.17 ns met; gap_smp_cnv, gap_cnv_share and gap_hi_lo 0.14 to 0.97 ns, missed | tt, ss_cold, ff_hot | schematic | CI, 0c352f0 |
+| function.error_uv | at most 490 uV | 651 uV, missed (0xFA0 +651, 0x555 -458, 0x0FF -353, 0xAAA -61 uV) | tt | schematic | CI, 9a4bf7f |
+| function.error_uv | at most 490 uV | 670 uV at ss_cold, missed; at ff_hot the 0xFA0 deck stopped at 19.55 us and the others read up to -706 uV; not run on the present cells | ss_cold, ff_hot | schematic | `signoff sim benches/design.toml function` by hand, 939571f |
+| function.latch_margin_ns | printed only | 72.2 ns | tt | schematic | CI, 9a4bf7f |
+| function.cpu_s_per_cycle | at most 4 s (plan) | 20.8 s, missed | tt | schematic | CI, 9a4bf7f |
+| noise.held_uv | at most 50 uV | 32.2 to 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, 9a4bf7f |
+| power.analog_uw | at most 15 uW | 9.36 uW, met | tt | schematic | CI, 9a4bf7f |
+| startup.vpp_ratio | at least 1.8 | 1.847, 1.862 and 1.828, met | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| startup.share_tau_ns | printed only | 12.2, 22 and 9.5 ns at the top code | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| settle.error_uv | at most 120 uV | 0 uV, met | tt | schematic | CI, 9a4bf7f |
+| droop.droop_8us_uv | at most 250 uV | 15 uV, met (57 uV after 32 us; 7.5 pA implied) | ff_hot | schematic | CI, 9a4bf7f |
+| static.error_uv | at most 490 uV | 365 and 308 uV met, 597 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| static.tap_loading_uv | printed only | 234, 529 and 104 uV, each bus against its unloaded tap at the end of the last share | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| charge.charge_net_fc | at most 0.1 fC (plan) | 1.003 and 0.837 fC, missed; at ff_hot the mid-scale deck stopped at 2.57 us | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| leakage.leak_pa | at most 50 pA (plan) | 14.4 and 0.44 pA met, 697.8 pA missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| leakage.non_mim_ff | at most 12 fF (plan) | 32.7, 32.8 and 33.4 fF, missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| phase_gen gaps | at least 2 ns (plan) | every gap met: gap_rst_smp 2.03 to 3.16 ns, gap_smp_cnv 6.8 to 9.6 ns, gap_cnv_share 2.75 to 4.10 ns, gap_hi_lo 2.11 to 4.79 ns, demux gaps 34 to 50 ns | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| crossings | the rows above | gap_rst_smp 1.61 ns at ff_cold_high_supply, the settle deck stopped at ff_hot_low_supply, charge, leakage and non-MIM missed as at the sign-off corners | six crossings | schematic | `make crossings` and hand runs, `doc/notes/crossings.md` |
 | solver check, largest change | at most 20 uV (plan) | 6 and 2 uV met, 26 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | `make solver-check` by hand, 1925876 |
 | linearity.dnl_lsb, static.model_error_lsb | | not built | | model | |
 | logic, reset, flow rows | | not built | | | |
@@ -53,14 +55,17 @@ from the model, which is not built yet.
 The function bench runs in CI at tt only, and its row at the other corners stands in
 `signoff/pending` with the figures of the runs by hand. The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in a transient. The charge bench puts the fixed point of
-a channel at -399 to +393 uV at tt and up to -621 uV at ff_hot, from the charge that the switches
-leave on the hold each cycle, which is what the function and static rows miss by. A whole-circuit
-deck that stops with 'timestep too small' stops where one Newton solve runs away at a fast
-self-timed edge and ngspice does not recover from it (`doc/notes/whole_circuit.md`).
+a channel at -407 to +365 uV at tt, from the charge that the switches leave on the hold each
+cycle, which is most of what the function and static rows miss by. Below the crossing the static
+row also loses about 100 uV at ff_hot to buses that have not settled back to their taps by the end
+of the share (`doc/notes/static.md`). A whole-circuit deck that stops with 'timestep too small'
+stops where one Newton solve runs away at a fast self-timed edge and ngspice does not recover from
+it (`doc/notes/whole_circuit.md`).
 
 The span trim code is 9. `make trim` found it on the cells of 0bdd210 at tt (schematic): the span
 error at fine code 255 of segment 7 is +1262 uV at trim code 0 and -3045 uV at trim code 31, which
-puts the zero at 9.085. The code 5 that the benches used before came from the first cut.
+puts the zero at 9.085. The code 5 that the benches used before came from the first cut. It has
+not been searched again since the reset and convert changes.
 
 ## Pins
 
@@ -84,7 +89,7 @@ puts the zero at 9.085. The code 5 that the benches used before came from the fi
 | dac_drivers | `cells/dac_drivers.spice` | one slice a bit: code latch and break-before-make bottom-plate drive from sensed gates |
 | hold_bank | `cells/hold_bank.spice` | four channel slices (select latch, level shifter, tied and slowly falling gate drive, sg13_hv demux, 4 pF hold capacitor) and the sensed `dmx_off` |
 | gate_pump | `cells/gate_pump.spice` | charge pump for the demux gate rail vpp |
-| phase_gen | `cells/phase_gen.spice` | clock buffer and phases, each gap taken from the sensed gate of the switch before it |
+| phase_gen | `cells/phase_gen.spice` | clock buffer and phases, each gap taken from the sensed gate of the switch before it or from the ramp of one weak convert driver |
 | sequencer | `rtl/sequencer.sv` | code registers, bursts, round robin, one-hot selects |
 
 The top level `cells/toboggan_bias.spice` only connects the analog blocks. The sequencer runs beside
@@ -108,6 +113,9 @@ every corner (`doc/notes/solver.md`). `scripts/first_nan.py` finds the device an
 iterate of the first NaN in a deck that stops (`doc/notes/whole_circuit.md`).
 `make switch-table` prints the switch device table behind the switch choices
 (`doc/notes/switch_devices.md`).
+`make -k -j4 crossings` runs the shortest bench of each block at the six crossings of
+`benches/crossings.toml`, outside CI, and keeps each log in `build/crossings/`
+(`doc/notes/crossings.md`).
 
 ## Sign-off
 
@@ -120,37 +128,39 @@ is not met yet, and every part of the specification that is not built yet, stand
 `signoff/pending` with its reason. CI (`.ci/run`) runs the tests and the whole sign-off and prints
 that list.
 
-The figures above come from the full CI run on commit 0c352f0, on a clean clone with an empty
-HOME. It passed the 144 unit tests and ended with `SIGNOFF OPEN` (exit 0): every item that failed
-stands in `signoff/pending`. It took 3030 s (50.5 minutes) on 8 logical cores, over the 40
-minutes that CI may take, and its benches used about 21,200 CPU s against 12,000. Each bench
-prints its own CPU seconds as `cpu_s`, the user and system time of its ngspice processes. The
-figures of earlier CI runs (22,700 and 26,100 CPU s) were sums of ngspice's elapsed analysis
-times and are not comparable. In the run of 0c352f0:
+The figures above come from the full CI run on commit 9a4bf7f, on a clean clone with an empty
+HOME. It passed the 149 unit tests and ended with `SIGNOFF OPEN` (exit 0): every item that failed
+stands in `signoff/pending`. It took 3669 s (61 minutes) on 8 logical cores, over the 40
+minutes that CI may take, and its benches used about 25,400 CPU s against 12,000. Each bench
+prints its own CPU seconds as `cpu_s`, the user and system time of its ngspice processes. In the
+run of 9a4bf7f:
 
 | Bench | Corners | Whole-circuit cycles a deck | CPU s |
 |---|---|---|---|
-| static | tt, ss_cold, ff_hot | 64, two decks a corner | 6645 |
-| function | tt | 88, four decks | 5974 |
-| startup | tt, ss_cold, ff_hot | 40 | 2091 |
-| settle | tt | 68 and 40 | 1886 |
-| charge | tt, ss_cold, ff_hot | 12, three decks a corner | 1824 |
-| droop | ff_hot | 68, two decks | 1731 (the low deck until its stop) |
-| power | tt | 20 | 374 |
-| phase_gen | tt, ss_cold, ff_hot | 4.6 | 247 |
+| static | tt, ss_cold, ff_hot | 64, two decks a corner | 7837 |
+| function | tt | 88, four decks | 7044 |
+| droop | ff_hot | 68, two decks | 2824 |
+| startup | tt, ss_cold, ff_hot | 40 | 2419 |
+| settle | tt | 68 and 40 | 2203 |
+| charge | tt, ss_cold, ff_hot | 12, three decks a corner | about 1880 (at ff_hot the mid-scale deck until its stop) |
+| power | tt | 20 | 400 |
+| phase_gen | tt, ss_cold, ff_hot | 4.6 | 313 |
 | noise, leakage | tt, ss_cold, ff_hot | .noise and .op | 45 |
-| faults | hold_cap_decimal (noise), pump_cap_length (power) | | 340 |
+| faults | hold_cap_decimal (noise), pump_cap_length (power) | | 398 |
 
-A whole-circuit cycle took about 17 CPU s in this run, where up to sixteen simulations shared the
-8 logical cores, and 13.3 to 13.6 s in the solver check with about eight
-(`doc/notes/whole_circuit.md`). The function bench writes one channel in each of its four decks
-and runs them side by side, so its wall time is that of one 88-cycle deck.
+A whole-circuit cycle took about 20 CPU s in this run, where up to sixteen simulations shared the
+8 logical cores, against about 17 s in the CI run of 0c352f0 (3030 s, 21,200 CPU s) before the
+convert ramp of f080454, which costs about 23% more a cycle (`doc/notes/phase_gen.md`). The
+function bench writes one channel in each of its four decks and runs them side by side, so its
+wall time is that of one 88-cycle deck.
 
 The planted fault hold_cap_decimal (a hold capacitor a tenth of its size) moves the noise row from
-met to missed. The planted fault pump_cap_length did not move the power row (8.168 against 8.119 uW) and stands
-in `signoff/pending` as a listed miss.
+met to missed (93.6 uV at ff_hot). The planted fault pump_cap_length did not move the power row
+(9.444 against 9.365 uW) and stands in `signoff/pending` as a listed miss.
 
 ## Documents
 
 - `doc/design_review.rst`: the review cases of the plan and what covers each.
 - `doc/notes/`: switch devices and design failures met, with cause and fix.
+- `doc/notes/static.md`: the static row at the corners and what is left of it at ff_hot.
+- `doc/notes/crossings.md`: every run at the crossings of the sign-off corners.
