@@ -297,8 +297,9 @@ Closing the transistor rows at ss_cold and ff_hot and running the crossings foun
      - serious
      - The reset request is an OAI21 with its own output fed back, so reset holds to the falling
        clock edge once it starts (``doc/notes/phase_gen.md``).
-     - ``static`` row at every corner (575 uV at ff_hot by hand on f3c3e77, missed, from the two
-       causes under C3); ``phase_gen`` bench gaps
+     - ``static`` row at every corner (575 uV at ff_hot by hand on f3c3e77 and 597 uV in the CI
+       run of 9a4bf7f, missed, from the switch charge and the cause under C3); ``phase_gen``
+       bench gaps
    * - C2
      - The leakage bench held the select latches open through rstb, which turned on the lv pMOS
        of every gate tie, and counted the 1 Tohm solver shunt on each of its ammeter nodes.

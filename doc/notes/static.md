@@ -25,3 +25,19 @@ The segment 8 deck, whose buses sit within 10 uV of their taps, reads −444 to 
 The segment 7 deck reads about 100 uV more, which is the bus figure of that deck: both buses end the share 111 to 123 uV under their unloaded taps. A DC deck of the whole circuit with the selects held, run by hand on the cells of 083cbc6 (schematic, not committed), put the loading by off switches at −16 to −23 uV at ff_hot and under 1 uV at tt and ss_cold, so most of the bus figure is dynamic: the buses have not settled back to the taps by the end of the share. We read it as follows, which no run has separated yet. In the segment 7 deck nearly every bottom plate moves between vlo and vhi each cycle, while in the segment 8 deck nearly every plate stays on vlo. The ladder has no decoupling on its taps, and a middle tap sees about 50 kohm from the 200 kohm ladder (8 segments of 12.45 kohm against the other 8), plus the transmission gate of the tap mux. With about 1 pF of bottom plates on a bus that gives a time constant near 50 ns, in a share of about 240 ns. The figure is largest at ss_cold (−470 uV), where the resistors are at their wcs corner and the transmission gates at mid-rail conduct least, and smallest at ff_hot.
 
 So the static row at ff_hot needs both the charge fixed point at mid-scale and the bus residue of segment 7 to move. A ladder at twice the current would roughly halve the bus residue, at about 5 uW more at tt against the 15 uW power row; it has not been tried.
+
+## With the convert ramp
+
+The CI run of 9a4bf7f (cells of f080454, with the convert ramp of phase gap attempt 2, schematic) reads:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| error 0x7FC / 0x7FD / 0x7FE / 0x7FF (uV) | −344 / −332 / −319 / −317 | −308 / −299 / −266 / −253 | −597 / −581 / −571 / −567 |
+| error 0x800 / 0x801 / 0x802 / 0x803 (uV) | −365 / −346 / −329 / −325 | −281 / −248 / −208 / −192 | −492 / −470 / −456 / −452 |
+| error_uv (limit 490) | 365, met | 308, met | 597, missed |
+| last_period_drift_uv | 18 | 13 | 27 |
+| bus vlo / vhi, segment 7 deck (uV) | −199 / −234 | −414 / −529 | −95 / −104 |
+| bus vlo / vhi, segment 8 deck (uV) | +74 / +63 | +203 / +161 | +54 / +49 |
+| cpu_s | 2566 | 2510 | 2761 |
+
+The bus figures of the segment 7 deck are those of f3c3e77 within 60 uV, and the segment 8 deck now ends its share 49 to 203 uV above its taps, where it read +10 to +100 uV. ff_hot moves from 575 to 597 uV. The same runs by hand on clones of abc771c, whose cells are these, gave the same figures.
