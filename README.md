@@ -47,7 +47,7 @@ from the model, which is not built yet.
 | leakage.leak_pa | at most 50 pA (plan) | 14.4 and 0.44 pA met, 697.8 pA missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
 | leakage.non_mim_ff | at most 12 fF (plan) | 32.7, 32.8 and 33.4 fF, missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
 | phase_gen gaps | at least 2 ns (plan) | every gap met: gap_rst_smp 2.03 to 3.16 ns, gap_smp_cnv 6.8 to 9.6 ns, gap_cnv_share 2.75 to 4.10 ns, gap_hi_lo 2.11 to 4.79 ns, demux gaps 34 to 50 ns | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
-| crossings | the rows above | gap_rst_smp 1.61 ns at ff_cold_high_supply, the settle deck stopped at ff_hot_low_supply, charge, leakage and non-MIM missed as at the sign-off corners | six crossings | schematic | `make crossings` and hand runs, `doc/notes/crossings.md` |
+| crossings | the rows above | settle and pump_startup met everywhere; gap_rst_smp 1.61 ns at ff_cold_high_supply; charge, leakage and non-MIM missed as at the sign-off corners | six crossings | schematic | `make -k -j4` of the crossing logs on a clone of 9a4bf7f, `doc/notes/crossings.md` |
 | solver check, largest change | at most 20 uV (plan) | 6 and 2 uV met, 26 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | `make solver-check` by hand, 1925876 |
 | linearity.dnl_lsb, static.model_error_lsb | | not built | | model | |
 | logic, reset, flow rows | | not built | | | |

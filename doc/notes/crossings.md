@@ -19,7 +19,7 @@ Runs named "CI" are those of the sign-off corners (tt, ss_cold, ff_hot) in the C
 
 ## Charge bench
 
-Weighted net charge a cycle at the worst of the three levels (fC, limit 0.1) and the fixed-point error of each deck (uV), 083cbc6. The CPU figure is CPU seconds a whole-circuit cycle, with up to sixteen simulations on the 8 logical cores.
+Weighted net charge a cycle at the worst of the three levels (fC, limit 0.1) and the fixed-point error of each deck (uV), first on 083cbc6. The CPU figure is CPU seconds a whole-circuit cycle, with up to sixteen simulations on the 8 logical cores.
 
 | Crossing | charge_net_fc | error vlo0 / mid / top (uV) | CPU s a cycle | Row |
 |---|---|---|---|---|
@@ -31,7 +31,18 @@ Weighted net charge a cycle at the worst of the three levels (fC, limit 0.1) and
 | ff_slow_passives | 1.046 | −233 / −403 / +315 | 13.73 | missed |
 | tt, ss_cold, ff_hot (CI) | 1.000, 0.897, 1.022 | −399 to +393, −192 to +304, −621 to +401 | | missed |
 
-The row is missed everywhere, as at the sign-off corners (`charge_injection` in `signoff/pending`). The crossings move the fixed point further than the sign-off corners do: −1021 uV at vlo = 0 V at ff_hot_low_supply and −707 and −633 uV at ff_cold_high_supply, against −621 uV at ff_hot. The figures of each switch group were printed by these runs but not kept, so this note does not say which group moves. The fixed point at 0x0FF is what function_corners would read there, so function is not met at these crossings either.
+On 9a4bf7f (cells of f080454, with the convert ramp), by `make -k -j4` of the charge logs on a clone:
+
+| Crossing | charge_net_fc | error vlo0 / mid / top (uV) | CPU s a cycle | Row |
+|---|---|---|---|---|
+| ss_cold_typical_passives | 0.8836 | +35 / −317 / +307 | 19.50 | missed |
+| ss_hot_low_supply | 0.8768 | +133 / −248 / +292 | 19.03 | missed |
+| ff_hot_low_supply | 0.9609 | −803 / −396 / +363 | 20.47 | missed |
+| ff_cold_high_supply | 1.156 | −690 / −654 / +409 | 21.25 | missed |
+| ss_fast_passives | 0.8949 | −211 / −451 / +341 | 18.93 | missed |
+| ff_slow_passives | 0.9908 | +168 / −390 / +289 | 21.13 | missed |
+
+Every deck ran to its end at every crossing, while the mid-scale deck at ff_hot stopped in the CI run of 9a4bf7f (`doc/notes/whole_circuit.md`). The row is missed everywhere, as at the sign-off corners (`charge_injection` in `signoff/pending`). The crossings move the fixed point further than the sign-off corners do: −1021 uV at vlo = 0 V at ff_hot_low_supply and −707 and −633 uV at ff_cold_high_supply, against −621 uV at ff_hot. The figures of each switch group were printed by these runs but not kept, so this note does not say which group moves. The fixed point at 0x0FF is what function_corners would read there, so function is not met at these crossings either.
 
 ## Start-up bench
 
@@ -46,6 +57,17 @@ vpp over vdd 20 us after the supply ramp (limit at least 1.8), and the share τ 
 | ss_fast_passives | 1.84113 | 18.2 | met |
 | ff_slow_passives | 1.84095 | 9.3 | met |
 | tt, ss_cold, ff_hot (CI) | 1.862, 1.869, 1.810 | 10.9, 19.2, 8.2 | met |
+
+On 9a4bf7f (cells of f080454), by `make -k -j4` of the start-up logs on a clone:
+
+| Crossing | vpp_ratio | share_tau_ns | CPU s | Row |
+|---|---|---|---|---|
+| ss_cold_typical_passives | 1.8481 | 21.7 | 690 | met |
+| ss_hot_low_supply | 1.8650 | 27.5 | 685 | met |
+| ff_hot_low_supply | 1.8299 | 16.7 | 723 | met |
+| ff_cold_high_supply | 1.8253 | 7.3 | 757 | met, 0.025 over the line |
+| ss_fast_passives | 1.8299 | 21.8 | 684 | met |
+| ff_slow_passives | 1.8563 | 10.7 | 745 | met |
 
 ss_hot_low_supply has the slowest share (23.8 ns at the top code, against 19.2 ns at ss_cold). ff_cold_high_supply has the least margin on the pump, as ff_hot has at the sign-off corners.
 
@@ -91,17 +113,22 @@ Held error 64 cycles after a full-scale step against a settled deck (uV, limit 1
 | ss_hot_low_supply | f3c3e77 | 0 | 6 | 1730 | met |
 | ff_hot_low_supply | f3c3e77 | | | | failed: the step deck stopped with 'timestep too small' at 23.26 us, 11 ns after a falling clock edge, at node clk |
 | ff_cold_high_supply | f3c3e77 | 0 | 5 | 1789 | met |
-| ss_fast_passives | | | | | not run |
-| ff_slow_passives | | | | | not run |
+| ss_cold_typical_passives | 9a4bf7f | 0 | 6 | 2290 | met |
+| ss_hot_low_supply | 9a4bf7f | 0 | 6 | 2242 | met |
+| ff_hot_low_supply | 9a4bf7f | 0 | 4 | 2475 | met |
+| ff_cold_high_supply | 9a4bf7f | 0 | 5 | 2614 | met |
+| ss_fast_passives | 9a4bf7f | 0 | 5 | 2084 | met |
+| ff_slow_passives | 9a4bf7f | 1 | 7 | 2444 | met |
 
-The stop at ff_hot_low_supply is of the kind described in `doc/notes/whole_circuit.md` (a Newton solve that runs away at a fast self-timed edge after the falling clock edge, from which ngspice does not recover), and it is listed in `signoff/pending` as `crossing_settle_stop`.
+The rows of 9a4bf7f (cells of f080454) are from `make -k -j4` of the settle logs on a clone. The stop at ff_hot_low_supply on f3c3e77 is of the kind described in `doc/notes/whole_circuit.md` (a Newton solve that runs away at a fast self-timed edge after the falling clock edge, from which ngspice does not recover). On the present cells the same deck ran to its end, which says that the stop moved, not that its cause is gone.
 
 The start-up deck at ff_hot_low_supply, which stopped at 1.761 us on 083cbc6, ran to its end on b7275d7 (cells of f3c3e77): vpp_ratio 1.8506, vpp 1.9986 V, share τ 14.7 ns, met (`signoff sim benches/crossings.toml startup --corner ff_hot_low_supply`, 594 CPU s). We did not find what changed; the stop moves with round-off, as R18 records.
 
 ## What these runs leave open
 
-- charge_injection is missed at every crossing, as at the sign-off corners, and the fixed point reaches −1021 uV at ff_hot_low_supply (vlo = 0 V, 083cbc6).
-- floating_leakage is missed at ff_hot_low_supply and ff_slow_passives, and non_mim_capacitance at every crossing.
-- gap_rst_smp is missed at ff_cold_high_supply (`crossing_gap_rst_smp`).
-- The settle deck at ff_hot_low_supply stops (`crossing_settle_stop`).
-- Not run: settle at ss_fast_passives and ff_slow_passives, and the charge, start-up and settle benches on the cells of f080454 (the convert ramp), on which the phase_gen and leakage crossings ran (`crossings_on_present_cells`).
+On the present cells (9a4bf7f), every bench ran to its end at every crossing.
+
+- charge_injection is missed at every crossing, as at the sign-off corners; the fixed point reaches −803 uV at ff_hot_low_supply (vlo = 0 V) and −690 and −654 uV at ff_cold_high_supply.
+- floating_leakage is missed at ff_hot_low_supply (715.7 pA) and ff_slow_passives (697.8 pA), and non_mim_capacitance at every crossing.
+- gap_rst_smp is missed at ff_cold_high_supply, 1.608 ns (`crossing_gap_rst_smp` in `signoff/pending`).
+- settle and pump_startup are met at every crossing, and every other phase_gen gap too.

@@ -265,4 +265,4 @@ to 2310 iterations a cycle) and the short decks started near their held state, s
 
 - In the CI run of 9a4bf7f both droop decks at ff_hot ran to their end (15 uV after 8 us, 57 uV after 32 us, 7.5 pA implied), where the low deck had stopped at 17.76 us in the CI run of 0c352f0. We did not trace what moved it; R18 records that these stops move with round-off.
 - In the same run the mid-scale deck of the charge bench at ff_hot stopped with 'timestep too small' at 2.57 us, 72 ns after a rising clock edge, naming node `code0`. The run has not been traced with `scripts/first_nan.py`. It stands under `charge_injection` in `signoff/pending`.
-- At the crossing ff_hot_low_supply the settle step deck stopped at 23.26 us, 11 ns after a falling clock edge, naming `clk` (f3c3e77), and the start-up deck stopped at 1.761 us on 083cbc6 but ran to its end on the cells of f3c3e77 (`doc/notes/crossings.md`).
+- At the crossing ff_hot_low_supply the settle step deck stopped at 23.26 us, 11 ns after a falling clock edge, naming `clk` (f3c3e77), and the start-up deck stopped at 1.761 us on 083cbc6 but ran to its end on the cells of f3c3e77 (`doc/notes/crossings.md`). On the cells of f080454 both decks ran to their end at that crossing.
