@@ -13,7 +13,7 @@ The sign-off corners pair slow devices with cold, low supply and slow passives (
 
 The first is ss_cold with typical passives, which shows what the MOS corner does alone. ss_hot_low_supply is the slow and hot case, which we added because it is the slowest for the self-timed phases. The benches are phase_gen (the gaps), leakage (floating-network leakage and non-MIM capacitance), charge (three burst decks of 12 cycles), startup (vpp 20 us after a supply ramp, with the share τ at the top code) and settle (a full-scale step against a settled deck).
 
-Every figure below is from the schematic of every block (no layout is drawn), with the committed span trim code 9. The runs of 083cbc6 were `make -k -j4 crossings` and, for the settle decks, `make -k -j1 build/crossings/settle.CROSSING.log` on clones of that commit. Their logs were in `build/crossings/`, which is not committed, and went with that machine; the figures were read from them before. Later commits changed the cells under these benches: f3c3e77 holds the reset request to the falling clock edge, f080454 takes the convert ramp of phase gap attempt 2 (`doc/notes/phase_gen.md`), and b7275d7 has the leakage bench keep the share state and solve without the solver shunt (`doc/notes/floating_network.md`). The phase_gen and leakage crossings were run again on 9a4bf7f, which carries all three, by `make -k -j2` of their logs on a clone. The start-up case that stopped and three settle crossings were run on f3c3e77 or b7275d7, whose cells are those of f3c3e77. Each table names its commit.
+Every figure below is from the schematic of every block (no layout is drawn), with the committed span trim code 9. The runs of 083cbc6 were `make -k -j4 crossings` and, for the settle decks, `make -k -j1 build/crossings/settle.CROSSING.log` on clones of that commit. Their logs were in `build/crossings/`, which is not committed, and went with that machine; the figures were read from them before. Later commits changed the cells under these benches: f3c3e77 holds the reset request to the falling clock edge, f080454 takes the convert ramp of phase gap attempt 2 (`doc/notes/phase_gen.md`), and b7275d7 has the leakage bench keep the share state and solve without the solver shunt (`doc/notes/floating_network.md`). The phase_gen and leakage crossings were run again on 9a4bf7f, which carries all three, by `make -k -j2` of their logs on a clone. The start-up case that stopped and three settle crossings were then run on f3c3e77 or b7275d7, whose cells are those of f3c3e77, and last every charge, start-up and settle crossing on 9a4bf7f. Each table names its commit.
 
 Runs named "CI" are those of the sign-off corners (tt, ss_cold, ff_hot) in the CI run of 0c352f0, given beside them for comparison.
 
