@@ -308,8 +308,9 @@ Closing the transistor rows at ss_cold and ff_hot and running the crossings foun
        solves without the shunt (``doc/notes/floating_network.md``).
      - ``leakage`` bench; ``tests/test_leakage_bench.py``
    * - C3
-     - The buses of segment 7 end the share 111 to 470 uV under their unloaded taps when nearly
-       every bottom plate switches, while the static loading by off switches is under 25 uV.
+     - The buses of segment 7 end the share 95 to 529 uV under their unloaded taps when nearly
+       every bottom plate switches (CI run of 9a4bf7f, schematic; 111 to 470 uV by hand on
+       f3c3e77), while the static loading by off switches is under 25 uV.
      - serious
      - Not fixed. The ladder has no tap decoupling and about 50 kohm at a middle tap; a ladder at
        twice the current is the next step (``doc/notes/static.md``).

@@ -2,7 +2,7 @@
 
 ## Design
 
-Every phase edge is taken from a clock edge through a few ordinary gates, and every gap between two switches from the sensed gate of the first one. There is no RC one-shot, no delay capacitor and no current-starved stage. The only slow nodes are rst, rstb and cnv, whose last drivers are deliberately weak.
+Every phase edge is taken from a clock edge through a few ordinary gates. Every gap between two switches starts from the sensed gate of the first one; the length of the convert, share and break-before-make gaps comes from the cnv ramp between two trip levels (Gap attempt 2). There is no RC one-shot, no delay capacitor and no current-starved stage. The only slow nodes are rst, rstb and cnv, whose last drivers are deliberately weak.
 
 | Phase | Starts when | Ends when |
 |---|---|---|
