@@ -22,7 +22,7 @@ ff_hot went from 1292 to 575 uV and its drift from 160 to 26 uV. tt and ss_cold 
 
 The segment 8 deck, whose buses sit within 10 uV of their taps, reads −444 to −477 uV at ff_hot. That is the fixed point that the switch charge sets at mid-scale. The charge bench gives fixed points of −621 to +401 uV over its three levels at ff_hot in the CI run of 0c352f0, and −357 uV at mid-scale at the crossing ff_hot_low_supply (`doc/notes/crossings.md`, 083cbc6); the charge row stands under `charge_injection` in `signoff/pending` after four recorded attempts.
 
-The segment 7 deck reads about 100 uV more, which is the bus figure of that deck: both buses end the share 111 to 123 uV under their unloaded taps. A DC deck of the whole circuit with the selects held, run by hand on the cells of 083cbc6 (schematic, not committed), put the loading by off switches at −16 to −23 uV at ff_hot and under 1 uV at tt and ss_cold, so most of the bus figure is dynamic: the buses have not settled back to the taps by the end of the share. We read it as follows, which no run has separated yet. In the segment 7 deck nearly every bottom plate moves between vlo and vhi each cycle, while in the segment 8 deck nearly every plate stays on vlo. The ladder has no decoupling on its taps, and a middle tap sees about 50 kohm from the 200 kohm ladder (8 segments of 12.45 kohm against the other 8), plus the transmission gate of the tap mux. With about 1 pF of bottom plates on a bus that gives a time constant near 50 ns, in a share of about 240 ns. The figure is largest at ss_cold (−470 uV), where the resistors are at their wcs corner and the transmission gates at mid-rail conduct least, and smallest at ff_hot.
+The segment 7 deck reads about 100 uV more, which is the bus figure of that deck: both buses end the share 111 to 123 uV under their unloaded taps. A DC deck of the whole circuit with the selects held, run by hand on the cells from before f3c3e77 (schematic, deck not committed), put the loading by off switches at −16 to −23 uV at ff_hot and under 1 uV at tt and ss_cold, so most of the bus figure is dynamic: the buses have not settled back to the taps by the end of the share. We read it as follows, which no run has separated yet. In the segment 7 deck nearly every bottom plate moves between vlo and vhi each cycle, while in the segment 8 deck nearly every plate stays on vlo. The ladder has no decoupling on its taps, and a middle tap sees about 50 kohm from the 200 kohm ladder (8 segments of 12.45 kohm against the other 8), plus the transmission gate of the tap mux. With about 1 pF of bottom plates on a bus that gives a time constant near 50 ns, in a share of about 240 ns. The figure is largest at ss_cold (−470 uV), where the resistors are at their wcs corner and the transmission gates at mid-rail conduct least, and smallest at ff_hot.
 
 So the static row at ff_hot needs both the charge fixed point at mid-scale and the bus residue of segment 7 to move. A ladder at twice the current would roughly halve the bus residue, at about 5 uW more at tt against the 15 uW power row; it has not been tried.
 
