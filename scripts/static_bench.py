@@ -9,8 +9,11 @@ import wholecircuit  # noqa: E402
 
 RUNS = {"below": [0x7FC, 0x7FD, 0x7FE, 0x7FF], "above": [0x800, 0x801, 0x802, 0x803]}
 TRIM_FILE = os.path.join(wholecircuit.ROOT, "benches", "trim_code.inc")
-PERIODS = 4
-START_OFFSET_V = 0.0
+# Each hold starts near the mid-scale fixed point, and the run lasts six refresh periods, so that
+# the last period is averaged on settled holds. With four, channel 0 still moved 26 uV in the
+# last period at tt.
+PERIODS = 6
+START_OFFSET_V = -450e-6
 SETTLED_NS = 20  # bus average over the end of the last share, before the rising edge
 
 

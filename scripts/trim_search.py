@@ -6,53 +6,105 @@ import sys
 sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
 import wholecircuit  # noqa: E402
+from static_bench import START_OFFSET_V, committed_trim, nominal_voltage, errors_of  # noqa: E402
 
 SEGMENT = 7
-FINE_CODES = (0, 255)
+LOW, HIGH = SEGMENT << 8, (SEGMENT << 8) | 0xFF
+# The span is read in operation, in the round robin, with fine codes 0 and 255 of segment 7
+# on channels 1 and 2 and codes across the crossing on the others, as at a test of the pins.
+# Channel 0 moved most in the last period of the static bench, so it takes a code outside the span.
+CODES = [0x800, LOW, HIGH, 0x880]
+PERIODS = 4
 TRIM_ENDS = (0, 31)
-CYCLES = 40
+
+# The span is not linear in the trim code, so the first round runs the ends and the codes
+# next to the committed one, and later rounds step one code at a time until two adjacent codes
+# bracket the zero.
+ROUNDS = 6
 
 
-def deck(trim, fine, header, netlist):
-    code = (SEGMENT << 8) | fine
-    start = (SEGMENT + fine / 256.0) / 16.06 - 1e-3
-    text = wholecircuit.round_robin_deck(f"trim search, trim {trim}, segment {SEGMENT}, fine code {fine}", [code],
-                                         trim, header, netlist, CYCLES * 500, 500, [start])
-    return text
+def deck(trim, header, netlist, vdd):
+    starts = [nominal_voltage(code) + START_OFFSET_V for code in CODES]
+    return wholecircuit.round_robin_deck(f"trim search, trim {trim}, round robin across segment {SEGMENT}", CODES,
+                                         trim, header, netlist, PERIODS * 8000, 8000, starts, running_vdd=vdd)
 
 
-def span_error_uv(logs, trim):
-    """Error at fine code 255 less error at fine code 0, in uV; zero when the span is one segment."""
-    errors = []
-    for fine in FINE_CODES:
-        values = measure.read_raw(logs[f"trim{trim}_fine{fine}"])
-        taps = measure.tap_list(values)
-        held = measure.need(values, "held0")[0]
-        errors.append((held - measure.ideal_voltage((SEGMENT << 8) | fine, taps)) * 1e6)
-    return errors[1] - errors[0]
+def span_error_uv(text):
+    """Error at fine code 255 less error at fine code 0 of the segment, in uV; zero for one segment."""
+    errors, _ = errors_of(text)
+    if LOW not in errors or HIGH not in errors:
+        raise measure.MeasureError(f"the deck holds no codes {LOW:#x} and {HIGH:#x}")
+    return errors[HIGH] - errors[LOW]
 
 
-def choose(span_low, span_high):
-    """Linear interpolation between the two trim ends, rounded and clipped to 0 to 31."""
+def first_guess(span_low, span_high):
+    """Linear interpolation between the two trim ends."""
     if span_low == span_high:
         raise measure.MeasureError("trim has no effect on the span")
-    exact = TRIM_ENDS[0] + (TRIM_ENDS[1] - TRIM_ENDS[0]) * span_low / (span_low - span_high)
-    return max(0, min(31, int(round(exact)))), exact
+    return TRIM_ENDS[0] + (TRIM_ENDS[1] - TRIM_ENDS[0]) * span_low / (span_low - span_high)
+
+
+def codes_to_run(spans, guess, start):
+    """The next codes to simulate, or none once two adjacent codes bracket the zero.
+
+    spans maps each trim code run so far to its span error; start is the committed code.
+    A larger code shortens the span.
+    """
+    if bracketing_pair(spans):
+        return []
+    if not spans:
+        return sorted({*TRIM_ENDS, *(code for code in (start - 1, start, start + 1) if 0 <= code <= 31)})
+    positive = [code for code in spans if spans[code] > 0]
+    negative = [code for code in spans if spans[code] <= 0]
+    if not positive or not negative:
+        raise measure.MeasureError(f"the trim range does not reach a zero span: {spans}")
+    above, below = max(positive), min(negative)
+    if below < above:
+        raise measure.MeasureError(f"the span does not fall with the trim code: {spans}")
+    return [min((above + 1, below - 1), key=lambda code: abs(code - guess))]
+
+
+def bracketing_pair(spans):
+    """Two adjacent codes whose spans have opposite signs (or the second is zero), or None."""
+    for code in sorted(spans):
+        if code + 1 in spans and spans[code] > 0 >= spans[code + 1]:
+            return code, code + 1
+    return None
+
+
+def choose(spans):
+    """The code of the bracketing pair with the smaller span error, and the zero between them."""
+    pair = bracketing_pair(spans)
+    if pair is None:
+        raise measure.MeasureError(f"no two adjacent trim codes bracket a zero span: {spans}")
+    low, high = pair
+    exact = low + spans[low] / (spans[low] - spans[high])
+    code = low if abs(spans[low]) <= abs(spans[high]) else high
+    return code, exact
 
 
 def main():
     header, netlist, folder = wholecircuit.signoff_paths("trim_search")
+    spans, guess, cpu = {}, None, 0.0
     try:
-        decks = {f"trim{trim}_fine{fine}": deck(trim, fine, header, netlist)
-                 for trim in TRIM_ENDS for fine in FINE_CODES}
-        logs = wholecircuit.run_decks(decks, folder, at_once=4)
-        spans = [span_error_uv(logs, trim) for trim in TRIM_ENDS]
-        code, exact = choose(*spans)
-        cpu = sum(measure.cpu_seconds(text) for text in logs.values())
+        vdd = wholecircuit.corner_vdd()
+        start = committed_trim()
+        for _ in range(ROUNDS):
+            codes = codes_to_run(spans, guess, start)
+            if not codes:
+                break
+            logs = wholecircuit.run_decks({f"trim{trim}": deck(trim, header, netlist, vdd) for trim in codes}, folder,
+                                          at_once=len(codes))
+            for trim in codes:
+                spans[trim] = span_error_uv(logs[f"trim{trim}"])
+            cpu += sum(measure.cpu_seconds(text) for text in logs.values())
+            guess = first_guess(spans[TRIM_ENDS[0]], spans[TRIM_ENDS[1]])
+        code, exact = choose(spans)
     except (wholecircuit.DeckError, measure.MeasureError, OSError) as error:
         sys.exit(f"trim_search: {error}")
-    print(f"span_error_trim{TRIM_ENDS[0]}_uv = {spans[0]:.6g}")
-    print(f"span_error_trim{TRIM_ENDS[1]}_uv = {spans[1]:.6g}")
+    for trim in sorted(spans):
+        print(f"span_error_trim{trim}_uv = {spans[trim]:.6g}")
+    print(f"first_guess = {guess:.4g}")
     print(f"exact = {exact:.4g}")
     print(f"code = {code}")
     print(f"cpu_s = {cpu:.6g}")

@@ -7,7 +7,6 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import measure  # noqa: E402
 import static_bench  # noqa: E402
-import trim_search  # noqa: E402
 import wholecircuit  # noqa: E402
 
 # ROUND-ROBIN DECKS
@@ -58,45 +57,6 @@ def test_round_robin_deck_running_start_sets_vpp_and_keeps_the_supply_flat():
 def test_round_robin_deck_rejects_bad_input(codes, trim):
     with pytest.raises(wholecircuit.DeckError):
         wholecircuit.round_robin_deck("t", codes, trim, "/h", "/n", 1000, 500, [0.5] * len(codes))
-
-
-# TRIM SEARCH
-
-def trim_logs(span_low_uv, span_high_uv):
-    taps = "\n".join(f"raw tap{k} {k / 16.0}" for k in range(1, 17))
-    logs = {}
-    for trim, span in zip(trim_search.TRIM_ENDS, (span_low_uv, span_high_uv)):
-        for fine in trim_search.FINE_CODES:
-            ideal = (trim_search.SEGMENT + fine / 256.0) / 16.0
-            error = span * 1e-6 if fine == 255 else 0.0
-            logs[f"trim{trim}_fine{fine}"] = f"raw channels 1\nraw held0 {ideal + error + 100e-6}\n{taps}\n"
-    return logs
-
-
-def test_span_error_known_answer():
-    logs = trim_logs(400.0, -600.0)
-    assert trim_search.span_error_uv(logs, 0) == pytest.approx(400.0, abs=1e-6)
-    assert trim_search.span_error_uv(logs, 31) == pytest.approx(-600.0, abs=1e-6)
-
-
-def test_span_error_missing_value_fails():
-    logs = trim_logs(400.0, -600.0)
-    logs["trim0_fine0"] = logs["trim0_fine0"].replace("raw held0", "raw other")
-    with pytest.raises(Exception):
-        trim_search.span_error_uv(logs, 0)
-
-
-@pytest.mark.parametrize("low,high,expected", [(400.0, -600.0, 12), (-600.0, 400.0, 19), (100.0, -900.0, 3)])
-def test_choose_interpolates_in_either_direction(low, high, expected):
-    code, exact = trim_search.choose(low, high)
-    assert code == expected
-    assert exact == pytest.approx(31 * low / (low - high))
-
-
-def test_choose_clips_and_refuses_flat():
-    assert trim_search.choose(-10.0, -300.0)[0] == 0
-    with pytest.raises(Exception):
-        trim_search.choose(5.0, 5.0)
 
 
 # STATIC

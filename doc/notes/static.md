@@ -41,3 +41,11 @@ The CI run of 9a4bf7f (cells of f080454, with the convert ramp of phase gap atte
 | cpu_s | 2566 | 2510 | 2761 |
 
 The bus figures of the segment 7 deck are those of f3c3e77 within 60 uV, and the segment 8 deck now ends its share 49 to 203 uV above its taps, where it read +10 to +100 uV. ff_hot moves from 575 to 597 uV. The same runs by hand on clones of abc771c, whose cells are these, gave the same figures.
+
+## Span trim searched in the round robin
+
+The static figures above were taken with trim code 9, which `make trim` found on the cells of 0bdd210. That search served one channel every cycle for 40 cycles and took the code by a straight line between the span errors at trim codes 0 and 31. On the cells of 71389e6 it gives the zero at 8.97 from the ends and 8.64 between codes 8 and 9 (+59 and −34 uV), so code 9 again (`make trim` with the old deck, by hand, schematic, tt).
+
+In operation every channel gets four cycles in turn, and a test at the pins sees that state. Run in the round robin, with 0x700 and 0x7FF on two channels and 0x800 and 0x880 on the others over four periods, the same cells read a span error of +1286, +179, +91, −52 and −2764 uV at trim codes 0, 8, 9, 10 and 31. The span is about 140 uV longer than with one channel served every cycle, so the code that zeroes it is 10. The trim search now runs those round-robin decks, starting from the ends and the codes next to the committed one, and steps one code at a time until two adjacent codes bracket the zero. The trim is not linear in its code (steps of 88 to 143 uV near the zero), so the straight line between the ends is only the first guess.
+
+With trim code 10, the static bench at tt read 0x7FC to 0x7FF at −513, −500, −491 and −492 uV and 0x800 to 0x803 at −393, −371, −359 and −360 uV (by hand on 71389e6, four periods, holds started 450 uV under their codes, schematic). The row misses by 23 uV at 0x7FC. Channel 0 still moved 26 uV in the last period, so the bench now runs six periods.
