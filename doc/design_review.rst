@@ -322,3 +322,9 @@ Closing the transistor rows at ss_cold and ff_hot and running the crossings foun
      - ``make crossings`` runs the shortest bench of each block at six crossings, judged by the
        rows of ``benches/crossings.toml``; misses there stand in ``signoff/pending``.
      - ``doc/notes/crossings.md``
+   * - C5
+     - A trim search with one channel served every cycle gave code 9. The round robin needs 10,
+       where segment 7 read 513 uV low at tt.
+     - serious
+     - Round-robin trim search, 1 um reset devices.
+     - ``static`` row, ``make trim``

@@ -49,3 +49,26 @@ The static figures above were taken with trim code 9, which `make trim` found on
 In operation every channel gets four cycles in turn, and a test at the pins sees that state. Run in the round robin, with 0x700 and 0x7FF on two channels and 0x800 and 0x880 on the others over four periods, the same cells read a span error of +1286, +179, +91, −52 and −2764 uV at trim codes 0, 8, 9, 10 and 31. The span is about 140 uV longer than with one channel served every cycle, so the code that zeroes it is 10. The trim search now runs those round-robin decks, starting from the ends and the codes next to the committed one, and steps one code at a time until two adjacent codes bracket the zero. The trim is not linear in its code (steps of 88 to 143 uV near the zero), so the straight line between the ends is only the first guess.
 
 With trim code 10, the static bench at tt read 0x7FC to 0x7FF at −513, −500, −491 and −492 uV and 0x800 to 0x803 at −393, −371, −359 and −360 uV (by hand on 71389e6, four periods, holds started 450 uV under their codes, schematic). The row misses by 23 uV at 0x7FC. Channel 0 still moved 26 uV in the last period, so the bench now runs six periods.
+
+## Mid-scale fixed point with smaller reset devices
+
+With code 10 the whole of segment 7 sits near the fixed point that the switches leave at mid-scale, about 500 uV under the ideal at tt. Most of the part that follows the level is the top-plate reset. The residue after reset follows the carrier of the device that conducts last, and it scales with the device (`doc/notes/phase_gen.md`, 'Top-plate residue attempts'): with the 2 um devices it read −160, −195 and +316 uV at taps 0, 8 and 15 at tt, and with 1 um devices −97, −66 and +197 uV. That table was taken when a 1 um device left the top plate 33 uV short of vlo at ss_cold, which kept the 2 um devices in the cells. With the trim held at its typical code, 33 uV is a small gain change against the rows, so we tried the smaller devices in the whole circuit.
+
+Attempt 1 takes 1 um top-plate reset devices and 0.5 um lsb reset devices. The lighter rst and rstb loads shortened the reset ramp, and gap_rst_smp_ns fell to 1.966 ns at ff_hot, under its 2 ns row, so the weak rst pull-down and rstb pull-up went from L = 5 um to 5.5 um (2.133 ns at ff_hot). All figures below are schematic, at trim code 10, each from `signoff sim` by hand on a copy of f2212fe with the cells changed.
+
+| Figure | 2 um devices | Attempt 1 |
+|---|---|---|
+| trim search, span at codes 9 / 10 / 11 (uV) | +91 / −52 / not run | +185 / +41 / −45 |
+| trim code found | 10 | 10 |
+| charge bench fixed point at tt, 0x0FF / 0x7FF / 0xF00 (uV) | −407 / −348 / +365 with code 9 | −490 / −305 / +237 |
+| charge bench weighted net at tt / ss_cold / ff_hot (fC) | 1.003 / 0.837 / deck stopped (CI run of 9a4bf7f, code 9) | 0.856 / 0.646 / 0.801 |
+| static at tt, worst of 0x7FC to 0x7FF / 0x800 to 0x803 (uV) | −513 / −393 (four periods) | −293 / −275 |
+| static at ss_cold (uV) | not run with code 10 | −292 / −447 |
+| static at ff_hot | 597 uV with code 9 (CI run of 9a4bf7f) | the segment 7 deck stopped with 'timestep too small' at 4.27 us |
+| leakage at ff_hot (pA) / non-MIM capacitance (fF) | 697.8 / 33.4 | 318.1 / 31.8 |
+| gap_rst_smp_ns at tt, ss_cold, ff_hot | 2.03 at ff_hot | 2.12 to 3.23 |
+| noise (uV) | 32.2 to 35.8 | 32.2 to 35.9 |
+
+The static row is met at tt (293 uV) and ss_cold (447 uV), and the drift of the last period is 6 and 4 uV. At ss_cold the codes above the crossing read about 160 uV lower than with the 2 um devices (−281 uV at 0x800 in the CI run of 9a4bf7f, code 9). We have not separated the cause. The charge, leakage and non-MIM figures all improve. The ff_hot stop is the kind described in `doc/notes/whole_circuit.md`, at the end of reset, 17 ns after the falling clock edge.
+
+Attempt 2 keeps the devices of attempt 1 and takes the weak rst pull-down and rstb pull-up to L = 6 um (gap_rst_smp_ns 2.30 ns at ff_hot). A third copy kept L = 5 um and added 1.5 um lv gate loads on rst and rstb in place of the removed reset gates (2.07 ns at ff_hot). Both ran the static bench at ff_hot past the stop of attempt 1. The cells take attempt 2, whose slower ramp also leaves more margin on gap_rst_smp at the crossing ff_cold_high_supply.
