@@ -227,4 +227,4 @@ A scratch deck ran the whole circuit with code 0x00 and no channel selected, so 
 | 2. 0.5 um top and 0.3 um lsb devices | -51 / +5 / +134 |
 | 3. as 2, with a faster rstb pull-up | -77 / +8 / +119 |
 
-A soft vlo explains part of the mid-scale figure only. At the ends the sign follows the device that conducts last, so most of the residue is charge that it leaves near cut-off, and it scales with its size. The smaller devices do not finish the reset at ss_cold (the top plate is 33 uV short with 1 um and 517 uV short with 0.5 um), so the 2 um devices stay. All three attempts miss the 10 uV line. A smaller switch needs a stronger gate at ss_cold, which a pumped gate could give.
+A soft vlo explains part of the mid-scale figure only. At the ends the sign follows the device that conducts last, so most of the residue is charge that it leaves near cut-off, and it scales with its size. The smaller devices do not finish the reset at ss_cold (the top plate is 33 uV short with 1 um and 517 uV short with 0.5 um). The cells take the 1 um devices of attempt 1, because in the whole circuit they move the mid-scale fixed point up by about 200 uV at tt and still meet the static row at ss_cold (`doc/notes/static.md`). All three attempts miss the 10 uV line. A smaller switch needs a stronger gate at ss_cold, which a pumped gate could give.

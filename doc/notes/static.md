@@ -72,3 +72,5 @@ Attempt 1 takes 1 um top-plate reset devices and 0.5 um lsb reset devices. The l
 The static row is met at tt (293 uV) and ss_cold (447 uV), and the drift of the last period is 6 and 4 uV. At ss_cold the codes above the crossing read about 160 uV lower than with the 2 um devices (−281 uV at 0x800 in the CI run of 9a4bf7f, code 9). We have not separated the cause. The charge, leakage and non-MIM figures all improve. The ff_hot stop is the kind described in `doc/notes/whole_circuit.md`, at the end of reset, 17 ns after the falling clock edge.
 
 Attempt 2 keeps the devices of attempt 1 and takes the weak rst pull-down and rstb pull-up to L = 6 um (gap_rst_smp_ns 2.30 ns at ff_hot). A third copy kept L = 5 um and added 1.5 um lv gate loads on rst and rstb in place of the removed reset gates (2.07 ns at ff_hot). Both ran the static bench at ff_hot past the stop of attempt 1. The cells take attempt 2, whose slower ramp also leaves more margin on gap_rst_smp at the crossing ff_cold_high_supply.
+
+The round-robin trim search on the cells of 30c3061 reads +1380, +181, +39, −48 and −2681 uV at codes 0, 9, 10, 11 and 31, so code 10 stands (`make trim` by hand, schematic, tt).
