@@ -91,10 +91,10 @@ Xbottom7_3 plate7 vlo vhi hi7 hib7 lo7 lob7 vdd vss dac_bottom_pair
 * rst and rstb ramp slowly and together, so the channel charge leaves through vlo while the
 * switch still conducts. Equal nMOS and pMOS widths balance the two overlaps after cut-off,
 * so no dummies are used and rstd and rstdb have no load here.
-XMrst_n vlo rst top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; residue after reset scales with width
-XMrst_p vlo rstb top vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; overlap equal to the nMOS, carries the top of the range
-XMrlsb_n vlo rst lsb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; LSB node reaches the top plate at 1/16
-XMrlsb_p vlo rstb lsb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrst_n vlo rst top vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overlap equal to the pMOS
+XMrst_p vlo rstb top vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; carries the top of the range
+XMrlsb_n vlo rst lsb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; LSB node reaches the top plate at 1/16
+XMrlsb_p vlo rstb lsb vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SAMPLING SWITCH
 * The hv nMOS alone carries the whole range from a gate at vpp. An lv device here put its gate

@@ -76,9 +76,9 @@ Xrst_set_inv rst_set_n rst_set vdd vss phase_inv
 * turns off over a ramp of a few ns and most of its channel charge leaves through vlo.
 * The same ramp makes the gap to the sampling switch.
 XMrst_p rst rst_set_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; fast start of reset
-XMrst_n rst rst_set_n vss vss sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, slow end of reset, 2 ns to smp at ff_hot
+XMrst_n rst rst_set_n vss vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, slow end of reset
 XMrstb_n rstb rst_set vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; fast start of reset
-XMrstb_p rstb rst_set vdd vdd sg13_lv_pmos w=0.45u l=6u as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; weak, matched to the rst pull-down
+XMrstb_p rstb rst_set vdd vdd sg13_lv_pmos w=0.45u l=5u as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; weak, matched to the rst pull-down
 
 * RESET OFF SENSE
 Xrst_low rst rst_low vdd vss phase_sense_low

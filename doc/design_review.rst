@@ -326,5 +326,5 @@ Closing the transistor rows at ss_cold and ff_hot and running the crossings foun
      - A trim search with one channel served every cycle gave code 9. The round robin needs 10,
        where segment 7 read 513 uV low at tt.
      - serious
-     - Round-robin trim search, 1 um reset devices.
+     - Round-robin trim search. Smaller reset devices met static at tt but are not kept.
      - ``static`` row, ``make trim``

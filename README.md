@@ -62,12 +62,12 @@ of the share (`doc/notes/static.md`). A whole-circuit deck that stops with 'time
 stops where one Newton solve runs away at a fast self-timed edge and ngspice does not recover from
 it (`doc/notes/whole_circuit.md`).
 
-The span trim code is 10. `make trim` found it at tt on the cells of 30c3061 (schematic). The
+The span trim code is 10. `make trim` found it at tt on the cells of 71389e6 (schematic). The
 search reads the span in the round robin, with fine codes 0 and 255 of segment 7 on two of the
 four channels, and steps from the committed code until two adjacent codes bracket the zero. The
-span error is +1380 uV at trim code 0, +181 uV at 9, +39 uV at 10, -48 uV at 11 and -2681 uV
-at 31. A search that serves one channel every cycle finds a code one lower, because the span in
-that state is about 140 uV shorter than in the round robin (`doc/notes/static.md`).
+span error is +1286 uV at trim code 0, +91 uV at 9, -52 uV at 10 and -2764 uV at 31. The earlier
+search served one channel every cycle and gave code 9, because the span in that state is about
+140 uV shorter than in the round robin (`doc/notes/static.md`).
 
 ## Pins
 

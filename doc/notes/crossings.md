@@ -126,11 +126,9 @@ The start-up deck at ff_hot_low_supply, which stopped at 1.761 us on 083cbc6, ra
 
 ## What these runs leave open
 
-On the cells of 9a4bf7f, every bench ran to its end at every crossing.
+On the present cells (9a4bf7f), every bench ran to its end at every crossing.
 
 - charge_injection is missed at every crossing, as at the sign-off corners; the fixed point reaches −803 uV at ff_hot_low_supply (vlo = 0 V) and −690 and −654 uV at ff_cold_high_supply.
 - floating_leakage is missed at ff_hot_low_supply (715.7 pA) and ff_slow_passives (697.8 pA), and non_mim_capacitance at every crossing.
 - gap_rst_smp is missed at ff_cold_high_supply, 1.608 ns (`crossing_gap_rst_smp` in `signoff/pending`).
-
-The cells of 30c3061 have smaller reset devices and the reset ramp at L = 6 um (`doc/notes/static.md`). Only the phase_gen bench has been run at the crossings on them, at ff_cold_high_supply, where gap_rst_smp_ns reads 1.801 ns, still missed, and every other gap is met (`signoff sim benches/crossings.toml phase_gen --corner ff_cold_high_supply` by hand, schematic). The other benches and crossings have not been rerun.
 - settle and pump_startup are met at every crossing, and every other phase_gen gap too.

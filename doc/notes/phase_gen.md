@@ -14,7 +14,7 @@ Every phase edge is taken from a clock edge through a few ordinary gates. Every 
 
 A gate is sensed off by a skewed inverter on the switch's own gate net. `phase_sense_low` has a 1 um nMOS against a 0.15 um pMOS, so its output rises only once an nMOS gate is near an lv threshold, which is where an nMOS switch with its source at 0 V turns off. `phase_sense_high` is its mirror for a pMOS gate. `rstdb` is the sensed "reset off" signal and also enables the sampling switch drop.
 
-The reset drivers have a strong pull-up on rst and a strong pull-down on rstb, so reset starts quickly. The pull-down of rst (0.15/6 um) and the pull-up of rstb (0.45/6 um) are weak, so the reset switch turns off over about 5 ns (80% to 20% of rst) and the sense waits for the end of that ramp. Like the cnv driver below, this pair is an output stage, not a delay stage.
+The reset drivers have a strong pull-up on rst and a strong pull-down on rstb, so reset starts quickly. The pull-down of rst (0.15/5 um) and the pull-up of rstb (0.45/5 um) are weak, so the reset switch turns off over about 5 ns (80% to 20% of rst) and the sense waits for the end of that ramp. Like the cnv driver below, this pair is an output stage, not a delay stage.
 
 The last stage of cnv is weak both ways (a 0.15/1.2 um pMOS and a 0.15/8 um nMOS), so cnv ramps over several ns after the convert latch switches. Its ramp sets the three short gaps. Share waits for a sense of cnv near the top (a 2 um pMOS against a 0.15/0.5 um nMOS), and the driver slices switch their lo gates near mid-rail and their hi gates near the top. At the end of convert the reset waits for cnv sensed low, so the code latches open only once every bottom plate is back on vlo (see Gap attempt 2).
 
@@ -22,7 +22,7 @@ The last stage of cnv is weak both ways (a 0.15/1.2 um pMOS and a 0.15/8 um nMOS
 
 `dac_drivers` is eight instances of `driver_slice`, one a bit. A slice holds the code latch (transparent while rst is high), a NAND of cnv and the latched bit (`go_n`, tripping just above mid-rail) for the lo gates, and a skewed NAND3 of cnv, the latched bit and the lo sense that drives `hib`. The NAND3 has a 1 um pMOS on cnv against a stack with a 0.15/3 um nMOS, so `hib` falls only near the top of the cnv ramp, and then slowly. The hi gates can still turn on only once `lo` is sensed below an nMOS threshold, and the lo gates only once `hi` is, so the order holds whatever the ramp. The sense watches the nMOS gate because it is the last of each pair to turn off (the pMOS gate is driven one inverter earlier). The starved delay (XM5, XM6 with L of 4 and 10 um) is gone.
 
-`dac_core` has equal 1 um nMOS and pMOS reset devices on the top plate and equal 0.5 um devices on the lsb node, to balance the two overlaps after cut-off. The half-size reset dummies are removed (see below), so `rstd` and `rstdb` have no load in `dac_core`. The ports stay.
+`dac_core` has equal 2 um nMOS and pMOS reset devices on the top plate and equal 1 um devices on the lsb node, to balance the two overlaps after cut-off. The half-size reset dummies are removed (see below), so `rstd` and `rstdb` have no load in `dac_core`. The ports stay.
 
 ## Gaps
 
@@ -221,10 +221,10 @@ A scratch deck ran the whole circuit with code 0x00 and no channel selected, so 
 
 | Attempt | Residue |
 |---|---|
-| 2 um top and 1 um lsb reset devices (the cells of 71389e6) | -160 / -195 / +316 |
+| 2 um top and 1 um lsb reset devices (as in the cells) | -160 / -195 / +316 |
 | vlo from a stiff source (check of the soft-vlo idea) | -143 / -71 / +385 |
-| 1. 1 um top and 0.5 um lsb devices (as in the cells) | -97 / -66 / +197 |
+| 1. 1 um top and 0.5 um lsb devices | -97 / -66 / +197 |
 | 2. 0.5 um top and 0.3 um lsb devices | -51 / +5 / +134 |
 | 3. as 2, with a faster rstb pull-up | -77 / +8 / +119 |
 
-A soft vlo explains part of the mid-scale figure only. At the ends the sign follows the device that conducts last, so most of the residue is charge that it leaves near cut-off, and it scales with its size. The smaller devices do not finish the reset at ss_cold (the top plate is 33 uV short with 1 um and 517 uV short with 0.5 um). The cells take the 1 um devices of attempt 1, because in the whole circuit they move the mid-scale fixed point up by about 200 uV at tt and still meet the static row at ss_cold (`doc/notes/static.md`). All three attempts miss the 10 uV line. A smaller switch needs a stronger gate at ss_cold, which a pumped gate could give.
+A soft vlo explains part of the mid-scale figure only. At the ends the sign follows the device that conducts last, so most of the residue is charge that it leaves near cut-off, and it scales with its size. The smaller devices do not finish the reset at ss_cold (the top plate is 33 uV short with 1 um and 517 uV short with 0.5 um), so the 2 um devices stay. All three attempts miss the 10 uV line. A smaller switch needs a stronger gate at ss_cold, which a pumped gate could give.
