@@ -42,6 +42,7 @@ from the model, which is not built yet.
 | settle.error_uv | at most 120 uV | 0 uV, met | tt | schematic | CI, 9a4bf7f |
 | droop.droop_8us_uv | at most 250 uV | 15 uV, met (57 uV after 32 us; 7.5 pA implied) | ff_hot | schematic | CI, 9a4bf7f |
 | static.error_uv | at most 490 uV | 365 and 308 uV met, 597 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| static.error_uv | at most 490 uV | 513 uV at 0x7FC, missed, with the committed trim code 10 (four periods); ss_cold and ff_hot not run with code 10 | tt | schematic | `signoff sim signoff/toboggan_bias.toml static` by hand, 71389e6 with code 10 |
 | static.tap_loading_uv | printed only | 234, 529 and 104 uV, each bus against its unloaded tap at the end of the last share | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
 | charge.charge_net_fc | at most 0.1 fC (plan) | 1.003 and 0.837 fC, missed; at ff_hot the mid-scale deck stopped at 2.57 us | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
 | leakage.leak_pa | at most 50 pA (plan) | 14.4 and 0.44 pA met, 697.8 pA missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
