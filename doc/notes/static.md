@@ -73,6 +73,6 @@ The static row is met at tt (293 uV) and ss_cold (447 uV), and the drift of the 
 
 Attempt 2 keeps the devices of attempt 1 and takes the weak rst pull-down and rstb pull-up to L = 6 um (gap_rst_smp_ns 2.30 ns at ff_hot, 1.801 ns at the crossing ff_cold_high_supply, where the cells read 1.608 ns). A copy that kept L = 5 um and added 1.5 um lv gate loads on rst and rstb in place of the removed reset gates read 2.07 ns at ff_hot, and its static deck above the crossing ran at ff_hot (0x800 at −402 uV). It was not run further.
 
-Attempt 2 ran the static bench at ff_hot to its end: 0x7FC to 0x7FF at −495 to −499 uV and 0x800 to 0x803 at −345 to −356 uV, so 499 uV against 597 uV with code 9 before, with a drift of 6 uV. The round-robin trim search on it reads +1380, +181, +39, −48 and −2681 uV at codes 0, 9, 10, 11 and 31, so code 10 stands (both by hand, schematic). It was committed as 30c3061 and run through CI on a clean clone. In that run the droop deck of the high channel at ff_hot stopped with 'timestep too small' at 26.5 us (node `clk`), so the droop row, met before at 15 uV, was not measured. That breaks a met row, so both attempts are left out of the cells, which keep the 2 um devices and the L = 5 um ramp. The stop is of the kind described in `doc/notes/whole_circuit.md`, and the next step is to find what moves it before the smaller devices go in again.
+Attempt 2 ran the static bench at ff_hot to its end: 0x7FC to 0x7FF at −495 to −499 uV and 0x800 to 0x803 at −345 to −356 uV, so 499 uV against 597 uV with code 9 before, with a drift of 6 uV. The round-robin trim search on it reads +1380, +181, +39, −48 and −2681 uV at codes 0, 9, 10, 11 and 31, so code 10 stands (both by hand, schematic). It was committed as 30c3061 and run through CI on a clean clone. That run read the static row at 279 uV at tt and 436 uV at ss_cold (drift 6 and 5 uV), function 521 uV at tt (0xFA0 +521, 0x0FF −425, 0x555 −356, 0xAAA −48 uV), charge 0.815 and 0.639 fC at tt and ss_cold, settle 0 uV, power 9.40 uW and start-up 1.847, 1.861 and 1.828. In the same run the droop deck of the high channel at ff_hot stopped with 'timestep too small' at 26.5 us (node `clk`), so the droop row, met before at 15 uV, was not measured. The charge deck at mid-scale and ff_hot stopped too, as in the CI run of 9a4bf7f. That breaks a met row, so both attempts are left out of the cells, which keep the 2 um devices and the L = 5 um ramp. The stop is of the kind described in `doc/notes/whole_circuit.md`, and the next step is to find what moves it before the smaller devices go in again.
 
 The round-robin trim search on the cells of 30c3061 reads +1380, +181, +39, −48 and −2681 uV at codes 0, 9, 10, 11 and 31, so code 10 stands (`make trim` by hand, schematic, tt).
