@@ -14,7 +14,7 @@ LOW, HIGH = SEGMENT << 8, (SEGMENT << 8) | 0xFF
 # on channels 1 and 2 and codes across the crossing on the others, as at a test of the pins.
 # Channel 0 moved most in the last period of the static bench, so it takes a code outside the span.
 CODES = [0x800, LOW, HIGH, 0x880]
-PERIODS = 4
+PERIODS = 4  # fewer than the static bench, since both span channels drift alike
 TRIM_ENDS = (0, 31)
 
 # The span is not linear in the trim code, so the first round runs the ends and the codes
