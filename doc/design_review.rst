@@ -323,8 +323,9 @@ Closing the transistor rows at ss_cold and ff_hot and running the crossings foun
        rows of ``benches/crossings.toml``; misses there stand in ``signoff/pending``.
      - ``doc/notes/crossings.md``
    * - C5
-     - A trim search with one channel served every cycle gave code 9. The round robin needs 10,
-       where segment 7 read 513 uV low at tt.
+     - A one-channel trim search gave code 9; the round robin needs 10, where segment 7 reads
+       502 uV low at tt.
      - serious
-     - Round-robin trim search. Smaller reset devices met static at tt but are not kept.
+     - Round-robin search. Smaller reset devices met static at tt but set off solver stops at
+       ff_hot; not kept.
      - ``static`` row, ``make trim``

@@ -41,9 +41,8 @@ from the model, which is not built yet.
 | startup.share_tau_ns | printed only | 12.2, 22 and 9.5 ns at the top code | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
 | settle.error_uv | at most 120 uV | 0 uV, met | tt | schematic | CI, 9a4bf7f |
 | droop.droop_8us_uv | at most 250 uV | 15 uV, met (57 uV after 32 us; 7.5 pA implied) | ff_hot | schematic | CI, 9a4bf7f |
-| static.error_uv | at most 490 uV | 365 and 308 uV met, 597 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
-| static.error_uv | at most 490 uV | 513 uV at 0x7FC, missed, with the committed trim code 10 (four periods); ss_cold and ff_hot not run with code 10 | tt | schematic | `signoff sim signoff/toboggan_bias.toml static` by hand, 71389e6 with code 10 |
-| static.tap_loading_uv | printed only | 234, 529 and 104 uV, each bus against its unloaded tap at the end of the last share | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| static.error_uv | at most 490 uV | 502 uV at tt missed, 470 uV at ss_cold met; at ff_hot the deck below the crossing stopped with 'timestep too small' at 11.27 us, not measured | tt, ss_cold, ff_hot | schematic, trim code 10 | `signoff sim signoff/toboggan_bias.toml static` by hand, 6414ae6 |
+| static.tap_loading_uv | printed only | 239 and 537 uV, each bus against its unloaded tap at the end of the last share | tt, ss_cold | schematic, trim code 10 | `signoff sim signoff/toboggan_bias.toml static` by hand, 6414ae6 |
 | charge.charge_net_fc | at most 0.1 fC (plan) | 1.003 and 0.837 fC, missed; at ff_hot the mid-scale deck stopped at 2.57 us | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
 | leakage.leak_pa | at most 50 pA (plan) | 14.4 and 0.44 pA met, 697.8 pA missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
 | leakage.non_mim_ff | at most 12 fF (plan) | 32.7, 32.8 and 33.4 fF, missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
@@ -131,7 +130,7 @@ is not met yet, and every part of the specification that is not built yet, stand
 `signoff/pending` with its reason. CI (`.ci/run`) runs the tests and the whole sign-off and prints
 that list.
 
-The figures above come from the full CI run on commit 9a4bf7f, on a clean clone with an empty
+Where a row above names no other run, its figures come from the full CI run on commit 9a4bf7f, on a clean clone with an empty
 HOME. It passed the 149 unit tests and ended with `SIGNOFF OPEN` (exit 0): every item that failed
 stands in `signoff/pending`. It took 3669 s (61 minutes) on 8 logical cores, over the 40
 minutes that CI may take, and its benches used about 25,400 CPU s against 12,000. Each bench
