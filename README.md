@@ -31,10 +31,10 @@ from the model, which is not built yet.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| function.error_uv | at most 490 uV | 651 uV, missed (0xFA0 +651, 0x555 -458, 0x0FF -353, 0xAAA -61 uV) | tt | schematic | CI, 9a4bf7f |
+| function.error_uv | at most 490 uV | 554 uV, missed (0xFA0 +554, 0x555 -513, 0x0FF -500, 0xAAA -165 uV) | tt | schematic, trim code 10 | CI, 39dc9cd |
 | function.error_uv | at most 490 uV | 670 uV at ss_cold, missed; at ff_hot the 0xFA0 deck stopped at 19.55 us and the others read up to -706 uV; not run on the present cells | ss_cold, ff_hot | schematic | `signoff sim benches/design.toml function` by hand, 939571f |
 | function.latch_margin_ns | printed only | 72.2 ns | tt | schematic | CI, 9a4bf7f |
-| function.cpu_s_per_cycle | at most 4 s (plan) | 20.8 s, missed | tt | schematic | CI, 9a4bf7f |
+| function.cpu_s_per_cycle | at most 4 s (plan) | 26.4 s, missed | tt | schematic, trim code 10 | CI, 39dc9cd |
 | noise.held_uv | at most 50 uV | 32.2 to 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, 9a4bf7f |
 | power.analog_uw | at most 15 uW | 9.36 uW, met | tt | schematic | CI, 9a4bf7f |
 | startup.vpp_ratio | at least 1.8 | 1.847, 1.862 and 1.828, met | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
@@ -43,7 +43,7 @@ from the model, which is not built yet.
 | droop.droop_8us_uv | at most 250 uV | 15 uV, met (57 uV after 32 us; 7.5 pA implied) | ff_hot | schematic | CI, 9a4bf7f |
 | static.error_uv | at most 490 uV | 502 uV at tt missed, 470 uV at ss_cold met; at ff_hot the deck below the crossing stopped with 'timestep too small' at 11.27 us, not measured | tt, ss_cold, ff_hot | schematic, trim code 10 | `signoff sim signoff/toboggan_bias.toml static` by hand, 6414ae6 |
 | static.tap_loading_uv | printed only | 239 and 537 uV, each bus against its unloaded tap at the end of the last share | tt, ss_cold | schematic, trim code 10 | `signoff sim signoff/toboggan_bias.toml static` by hand, 6414ae6 |
-| charge.charge_net_fc | at most 0.1 fC (plan) | 1.003 and 0.837 fC, missed; at ff_hot the mid-scale deck stopped at 2.57 us | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
+| charge.charge_net_fc | at most 0.1 fC (plan) | 1.008, 0.827 and 0.986 fC, missed | tt, ss_cold, ff_hot | schematic, trim code 10 | CI, 39dc9cd |
 | leakage.leak_pa | at most 50 pA (plan) | 14.4 and 0.44 pA met, 697.8 pA missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
 | leakage.non_mim_ff | at most 12 fF (plan) | 32.7, 32.8 and 33.4 fF, missed | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
 | phase_gen gaps | at least 2 ns (plan) | every gap met: gap_rst_smp 2.03 to 3.16 ns, gap_smp_cnv 6.8 to 9.6 ns, gap_cnv_share 2.75 to 4.10 ns, gap_hi_lo 2.11 to 4.79 ns, demux gaps 34 to 50 ns | tt, ss_cold, ff_hot | schematic | CI, 9a4bf7f |
@@ -55,7 +55,7 @@ from the model, which is not built yet.
 The function bench runs in CI at tt only, and its row at the other corners stands in
 `signoff/pending` with the figures of the runs by hand. The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in a transient. The charge bench puts the fixed point of
-a channel at -407 to +365 uV at tt, from the charge that the switches leave on the hold each
+a channel at -553 to +364 uV at tt (CI run of 39dc9cd), from the charge that the switches leave on the hold each
 cycle, which is most of what the function and static rows miss by. Below the crossing the static
 row also loses about 100 uV at ff_hot to buses that have not settled back to their taps by the end
 of the share (`doc/notes/static.md`). A whole-circuit deck that stops with 'timestep too small'

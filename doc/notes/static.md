@@ -99,7 +99,7 @@ The cells keep the 2 um top-plate and 1 um lsb reset devices. The static bench w
 | bus vlo / vhi, segment 8 deck (uV) | +74 / +62 | +202 / +160 | |
 | cpu_s | 3654 | 3587 | |
 
-At ff_hot the deck below the crossing stopped with 'timestep too small' at 11.2668 us (node `clk`), and a copy that ends at 11.4 us stops at the same time. With trim code 9 and four periods the same deck ran to its end in the CI run of 9a4bf7f (597 uV). `scripts/first_nan.py` on the 11.4 us copy (armed after 60 s) gave the first NaN in `eval_0` of `psp103.osdi` for hv devices of the channel 2 hold (`xdut.xhold.xch2.xmdemux`, `xmtie_n`) at the trial time 11.26725 us, 17 ns after the falling clock edge, with 1831 of 3710 iterate values beyond 5 V. The largest named ones were again in the bottom-plate drivers, bit 7 this time (`lob7` and `lob_stack` near 9e13 V, `go_n`, `go_stack`, `lo7`), and then `cnv_low` of phase_gen. So the cells' own stop and that of attempt 3 start at the same place, a dac_drivers edge, of the kind of `doc/notes/whole_circuit.md`.
+At ff_hot the deck below the crossing stopped with 'timestep too small' at 11.2668 us (node `clk`), and a copy that ends at 11.4 us stops at the same time. The CI run of 39dc9cd read the same figures at tt and ss_cold and stopped at the same time at ff_hot. With trim code 9 and four periods the same deck ran to its end in the CI run of 9a4bf7f (597 uV). `scripts/first_nan.py` on the 11.4 us copy (armed after 60 s) gave the first NaN in `eval_0` of `psp103.osdi` for hv devices of the channel 2 hold (`xdut.xhold.xch2.xmdemux`, `xmtie_n`) at the trial time 11.26725 us, 17 ns after the falling clock edge, with 1831 of 3710 iterate values beyond 5 V. The largest named ones were again in the bottom-plate drivers, bit 7 this time (`lob7` and `lob_stack` near 9e13 V, `go_n`, `go_stack`, `lo7`), and then `cnv_low` of phase_gen. So the cells' own stop and that of attempt 3 start at the same place, a dac_drivers edge, of the kind of `doc/notes/whole_circuit.md`.
 
 The row stays missed at tt by 12 uV after three recorded attempts. All three met it at tt, but each set off solver stops in decks that run on the cells. What keeps it out of reach is that the whole-circuit decks stop, not the circuit. The switch charge at mid-scale is the cause, and smaller reset switches are the fix that worked. They can go in once the decks run through the runaway at a driver edge (a solver setting qualified against `make solver-check`, or a driver edge that the step does not jump into).
 
