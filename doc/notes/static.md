@@ -71,13 +71,13 @@ Attempt 1 takes 1 um top-plate reset devices and 0.5 um lsb reset devices. The l
 
 The static row is met at tt (293 uV) and ss_cold (447 uV), and the drift of the last period is 6 and 4 uV. At ss_cold the codes above the crossing read about 160 uV lower than with the 2 um devices (−281 uV at 0x800 in the CI run of 9a4bf7f, code 9). We have not separated the cause. The charge, leakage and non-MIM figures all improve. The ff_hot stop is the kind described in `doc/notes/whole_circuit.md`, at the end of reset, 17 ns after the falling clock edge.
 
-Attempt 2 keeps the devices of attempt 1 and takes the weak rst pull-down and rstb pull-up to L = 6 um (gap_rst_smp_ns 2.30 ns at ff_hot, 1.801 ns at the crossing ff_cold_high_supply, where the cells read 1.608 ns). A copy that kept L = 5 um and added 1.5 um lv gate loads on rst and rstb in place of the removed reset gates read 2.07 ns at ff_hot, and its static deck above the crossing ran at ff_hot (0x800 at −402 uV). It was not run further.
+Attempt 2 keeps the devices of attempt 1 and takes the weak rst pull-down and rstb pull-up to L = 6 um (gap_rst_smp_ns 2.30 ns at ff_hot, 1.801 ns at the crossing ff_cold_high_supply, where the cells read 1.608 ns). A copy that kept L = 5 um and added 1.5 um lv gate loads on rst and rstb in place of the removed reset gates read 2.07 ns at ff_hot; it became attempt 3 below.
 
 Attempt 2 ran the static bench at ff_hot to its end: 0x7FC to 0x7FF at −495 to −499 uV and 0x800 to 0x803 at −345 to −356 uV, so 499 uV against 597 uV with code 9 before, with a drift of 6 uV. The round-robin trim search on it reads +1380, +181, +39, −48 and −2681 uV at codes 0, 9, 10, 11 and 31, so code 10 stands (both by hand, schematic). It was committed as 30c3061 and run through CI on a clean clone. That run read the static row at 279 uV at tt and 436 uV at ss_cold (drift 6 and 5 uV), function 521 uV at tt (0xFA0 +521, 0x0FF −425, 0x555 −356, 0xAAA −48 uV), charge 0.815 and 0.639 fC at tt and ss_cold, settle 0 uV, power 9.40 uW and start-up 1.847, 1.861 and 1.828. In the same run the droop deck of the high channel at ff_hot stopped with 'timestep too small' at 26.5 us (node `clk`), so the droop row, met before at 15 uV, was not measured. The charge deck at mid-scale and ff_hot stopped too, as in the CI run of 9a4bf7f. That breaks a met row, so both attempts are left out of the cells, which keep the 2 um devices and the L = 5 um ramp. The stop is of the kind described in `doc/notes/whole_circuit.md`.
 
 Attempt 3 keeps the devices of attempt 1 and the L = 5 um ramp of the cells, and adds the gate loads of the copy above: an lv nMOS of 1.5/0.13 um on rst and an lv pMOS of 1.5/0.13 um on rstb, source and drain at their rail, which put back the gate area taken off the switches, so that phase_gen drives the load it was sized for. Runs by hand at ff_hot on a copy of 6414ae6 with that dac_core (schematic, trim code 10, `signoff sim signoff/toboggan_bias.toml BENCH --corner ff_hot`):
 
-- phase_gen: gap_rst_smp_ns 2.07 ns at ff_hot, and 1.635 ns at the crossing ff_cold_high_supply, where the cells read 1.608 ns.
+- phase_gen: gap_rst_smp_ns 2.07 ns at ff_hot, and 1.635 ns at the crossing ff_cold_high_supply (`signoff sim benches/crossings.toml phase_gen`), where the cells read 1.608 ns.
 - charge: all three decks ran, the mid-scale one too, which stops on the cells. Weighted net 0.832 fC at mid-scale; fixed points −579 uV at vlo = 0 V and −574 uV at mid-scale.
 - startup: 1.828, met.
 - static: 539 uV at 0x7FD (0x7FC to 0x7FF at −536 to −539 uV, 0x800 to 0x803 at −390 to −402 uV, drift 5 uV).
@@ -101,5 +101,5 @@ The cells keep the 2 um top-plate and 1 um lsb reset devices. The static bench w
 
 At ff_hot the deck below the crossing stopped with 'timestep too small' at 11.2668 us (node `clk`), and a copy that ends at 11.4 us stops at the same time. The CI run of 39dc9cd read the same figures at tt and ss_cold and stopped at the same time at ff_hot. With trim code 9 and four periods the same deck ran to its end in the CI run of 9a4bf7f (597 uV). `scripts/first_nan.py` on the 11.4 us copy (armed after 60 s) gave the first NaN in `eval_0` of `psp103.osdi` for hv devices of the channel 2 hold (`xdut.xhold.xch2.xmdemux`, `xmtie_n`) at the trial time 11.26725 us, 17 ns after the falling clock edge, with 1831 of 3710 iterate values beyond 5 V. The largest named ones were again in the bottom-plate drivers, bit 7 this time (`lob7` and `lob_stack` near 9e13 V, `go_n`, `go_stack`, `lo7`), and then `cnv_low` of phase_gen. So the cells' own stop and that of attempt 3 start at the same place, a dac_drivers edge, of the kind of `doc/notes/whole_circuit.md`.
 
-The row stays missed at tt by 12 uV after three recorded attempts. All three met it at tt, but each set off solver stops in decks that run on the cells. What keeps it out of reach is that the whole-circuit decks stop, not the circuit. The switch charge at mid-scale is the cause, and smaller reset switches are the fix that worked. They can go in once the decks run through the runaway at a driver edge (a solver setting qualified against `make solver-check`, or a driver edge that the step does not jump into).
+The row stays missed at tt by 12 uV after three recorded attempts. Attempts 1 and 2 met it at tt and ss_cold, and attempt 3 was not run to its end at tt; each set off a solver stop at ff_hot in a deck that runs to its end on the cells (static or droop). What keeps it out of reach is that the whole-circuit decks stop, not the circuit. The switch charge at mid-scale is the cause, and smaller reset switches are the fix that worked. They can go in once the decks run through the runaway at a driver edge (a solver setting qualified against `make solver-check`, or a driver edge that the step does not jump into).
 
