@@ -37,6 +37,20 @@ def span_error_uv(text):
     return errors[HIGH] - errors[LOW]
 
 
+def segment_span_uv(text):
+    """255/256 of the unloaded segment between the taps of SEGMENT and the one above, in uV."""
+    taps = measure.tap_list(measure.read_raw(text))
+    segment = taps[SEGMENT + 1] - taps[SEGMENT]
+    if segment <= 0:
+        raise measure.MeasureError(f"tap {SEGMENT + 1} is not above tap {SEGMENT}")
+    return segment * 255 / 256 * 1e6
+
+
+def span_percent(text):
+    """Span error as a percentage of the ideal span: positive where the fine span is longer than a segment."""
+    return 100.0 * span_error_uv(text) / segment_span_uv(text)
+
+
 def first_guess(span_low, span_high):
     """Linear interpolation between the two trim ends."""
     if span_low == span_high:
@@ -85,7 +99,7 @@ def choose(spans):
 
 def main():
     header, netlist, folder = wholecircuit.signoff_paths("trim_search")
-    spans, guess, cpu = {}, None, 0.0
+    spans, percents, guess, cpu = {}, {}, None, 0.0
     try:
         vdd = wholecircuit.corner_vdd()
         start = committed_trim()
@@ -97,6 +111,7 @@ def main():
                                           at_once=len(codes))
             for trim in codes:
                 spans[trim] = span_error_uv(logs[f"trim{trim}"])
+                percents[trim] = span_percent(logs[f"trim{trim}"])
             cpu += sum(measure.cpu_seconds(text) for text in logs.values())
             guess = first_guess(spans[TRIM_ENDS[0]], spans[TRIM_ENDS[1]])
         code, exact = choose(spans)
@@ -104,6 +119,9 @@ def main():
         sys.exit(f"trim_search: {error}")
     for trim in sorted(spans):
         print(f"span_error_trim{trim}_uv = {spans[trim]:.6g}")
+    # The two ends of the range, against the specification's +4% and -4% (rows of benches/design.toml).
+    for trim in TRIM_ENDS:
+        print(f"span_trim{trim}_pct = {percents[trim]:.4g}")
     print(f"first_guess = {guess:.4g}")
     print(f"exact = {exact:.4g}")
     print(f"code = {code}")

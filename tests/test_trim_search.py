@@ -93,3 +93,22 @@ def test_missing_deck_value_fails():
         trim_search.span_error_uv(deck_log(0.44, 0.5).replace("raw held2", "raw other2"))
     with pytest.raises(measure.MeasureError):
         trim_search.span_error_uv(deck_log(0.44, 0.5).replace("raw code1 1792", "raw code1 1793"))
+
+
+def test_span_percent_is_of_255_256_of_the_unloaded_segment():
+    tap7, segment = 7 / 16, 1 / 16
+    ideal = segment * 255 / 256
+    top = tap7 + ideal
+    # 2% longer and 3% shorter than the segment: a factor of 2 or a swapped sign would show.
+    longer = deck_log(tap7, top + 0.02 * ideal)
+    shorter = deck_log(tap7 + 0.03 * ideal, top)
+    assert trim_search.span_percent(longer) == pytest.approx(2.0, abs=1e-3)
+    assert trim_search.span_percent(shorter) == pytest.approx(-3.0, abs=1e-3)
+
+
+def test_span_percent_with_a_missing_or_inverted_tap_fails():
+    with pytest.raises(measure.MeasureError):
+        trim_search.span_percent(deck_log(0.44, 0.5).replace("raw tap8 ", "raw other8 "))
+    inverted = deck_log(0.44, 0.5).replace(f"raw tap8 {8 / 16:.9f}", f"raw tap8 {7 / 16:.9f}")
+    with pytest.raises(measure.MeasureError):
+        trim_search.span_percent(inverted)
