@@ -8,8 +8,8 @@
 .param trim_on2={trim_bit2 > 0 ? 1 : 0}
 .param trim_on3={trim_bit3 > 0 ? 1 : 0}
 .param trim_on4={trim_bit4 > 0 ? 1 : 0}
-.param trim_units={trim_on0 + 2*trim_on1 + 4*trim_on2 + 8*trim_on3 + 16*trim_on4}
-.param c_rest={c_top - 15*c_unit - trim_units*c_trim - 16*c_unit*lsb_share}
+.param trim_on_mim={trim_on0*c_trim0 + 2*trim_on1*c_trim1 + 4*trim_on2*c_trim2 + 8*trim_on3*c_trim3 + 16*trim_on4*c_trim4}
+.param c_rest={c_top - 15*c_unit - trim_on_mim - 16*c_unit*lsb_share}
 Bfrozen frozen 0 V=((
 + c_unit*(v(xcore.xcmsb4_0.1)-v(xcore.plate4)) +
 + c_unit*(v(xcore.xcmsb5_0.1)-v(xcore.plate5)) +
@@ -26,37 +26,37 @@ Bfrozen frozen 0 V=((
 + c_unit*(v(xcore.xcmsb7_5.1)-v(xcore.plate7)) +
 + c_unit*(v(xcore.xcmsb7_6.1)-v(xcore.plate7)) +
 + c_unit*(v(xcore.xcmsb7_7.1)-v(xcore.plate7)) +
-+ trim_on0*c_trim*(v(xcore.xctrim0_0.1)-v(xcore.trimplate0)) +
-+ trim_on1*c_trim*(v(xcore.xctrim1_0.1)-v(xcore.trimplate1)) +
-+ trim_on1*c_trim*(v(xcore.xctrim1_1.1)-v(xcore.trimplate1)) +
-+ trim_on2*c_trim*(v(xcore.xctrim2_0.1)-v(xcore.trimplate2)) +
-+ trim_on2*c_trim*(v(xcore.xctrim2_1.1)-v(xcore.trimplate2)) +
-+ trim_on2*c_trim*(v(xcore.xctrim2_2.1)-v(xcore.trimplate2)) +
-+ trim_on2*c_trim*(v(xcore.xctrim2_3.1)-v(xcore.trimplate2)) +
-+ trim_on3*c_trim*(v(xcore.xctrim3_0.1)-v(xcore.trimplate3)) +
-+ trim_on3*c_trim*(v(xcore.xctrim3_1.1)-v(xcore.trimplate3)) +
-+ trim_on3*c_trim*(v(xcore.xctrim3_2.1)-v(xcore.trimplate3)) +
-+ trim_on3*c_trim*(v(xcore.xctrim3_3.1)-v(xcore.trimplate3)) +
-+ trim_on3*c_trim*(v(xcore.xctrim3_4.1)-v(xcore.trimplate3)) +
-+ trim_on3*c_trim*(v(xcore.xctrim3_5.1)-v(xcore.trimplate3)) +
-+ trim_on3*c_trim*(v(xcore.xctrim3_6.1)-v(xcore.trimplate3)) +
-+ trim_on3*c_trim*(v(xcore.xctrim3_7.1)-v(xcore.trimplate3)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_0.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_1.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_2.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_3.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_4.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_5.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_6.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_7.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_8.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_9.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_10.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_11.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_12.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_13.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_14.1)-v(xcore.trimplate4)) +
-+ trim_on4*c_trim*(v(xcore.xctrim4_15.1)-v(xcore.trimplate4)) +
++ trim_on0*c_trim0*(v(xcore.xctrim0_0.1)-v(xcore.trimplate0)) +
++ trim_on1*c_trim1*(v(xcore.xctrim1_0.1)-v(xcore.trimplate1)) +
++ trim_on1*c_trim1*(v(xcore.xctrim1_1.1)-v(xcore.trimplate1)) +
++ trim_on2*c_trim2*(v(xcore.xctrim2_0.1)-v(xcore.trimplate2)) +
++ trim_on2*c_trim2*(v(xcore.xctrim2_1.1)-v(xcore.trimplate2)) +
++ trim_on2*c_trim2*(v(xcore.xctrim2_2.1)-v(xcore.trimplate2)) +
++ trim_on2*c_trim2*(v(xcore.xctrim2_3.1)-v(xcore.trimplate2)) +
++ trim_on3*c_trim3*(v(xcore.xctrim3_0.1)-v(xcore.trimplate3)) +
++ trim_on3*c_trim3*(v(xcore.xctrim3_1.1)-v(xcore.trimplate3)) +
++ trim_on3*c_trim3*(v(xcore.xctrim3_2.1)-v(xcore.trimplate3)) +
++ trim_on3*c_trim3*(v(xcore.xctrim3_3.1)-v(xcore.trimplate3)) +
++ trim_on3*c_trim3*(v(xcore.xctrim3_4.1)-v(xcore.trimplate3)) +
++ trim_on3*c_trim3*(v(xcore.xctrim3_5.1)-v(xcore.trimplate3)) +
++ trim_on3*c_trim3*(v(xcore.xctrim3_6.1)-v(xcore.trimplate3)) +
++ trim_on3*c_trim3*(v(xcore.xctrim3_7.1)-v(xcore.trimplate3)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_0.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_1.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_2.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_3.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_4.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_5.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_6.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_7.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_8.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_9.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_10.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_11.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_12.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_13.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_14.1)-v(xcore.trimplate4)) +
++ trim_on4*c_trim4*(v(xcore.xctrim4_15.1)-v(xcore.trimplate4)) +
 + c_bridge*(v(xcore.top)-v(xcore.xcbridge.1)) +
 + c_rest*v(xcore.top) +
 + lsb_share*(

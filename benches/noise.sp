@@ -95,17 +95,29 @@ Iprobe_hold 0 out0 dc 0 ac {network==0 ? 1 : 0}
 Iprobe_top 0 mid dc 0 ac {network==2 ? 1 : 0}
 XCprobe_unit probe_unit 0 cap_cmim w=6.40u l=6.40u
 XCprobe_bridge probe_bridge 0 cap_cmim w=6.61u l=6.61u
-XCprobe_trim probe_trim 0 cap_cmim w=1.24u l=1.24u
+XCprobe_trim0 probe_trim0 0 cap_cmim w=1.655u l=1.655u
+XCprobe_trim1 probe_trim1 0 cap_cmim w=1.560u l=1.560u
+XCprobe_trim2 probe_trim2 0 cap_cmim w=1.510u l=1.510u
+XCprobe_trim3 probe_trim3 0 cap_cmim w=1.485u l=1.485u
+XCprobe_trim4 probe_trim4 0 cap_cmim w=1.470u l=1.470u
 Rprobe_unit probe_unit 0 1e12
 Rprobe_bridge probe_bridge 0 1e12
-Rprobe_trim probe_trim 0 1e12
+Rprobe_trim0 probe_trim0 0 1e12
+Rprobe_trim1 probe_trim1 0 1e12
+Rprobe_trim2 probe_trim2 0 1e12
+Rprobe_trim3 probe_trim3 0 1e12
+Rprobe_trim4 probe_trim4 0 1e12
 Iprobe_unit 0 probe_unit dc 0 ac 1
 Iprobe_bridge 0 probe_bridge dc 0 ac 1
-Iprobe_trim 0 probe_trim dc 0 ac 1
+Iprobe_trim0 0 probe_trim0 dc 0 ac 1
+Iprobe_trim1 0 probe_trim1 dc 0 ac 1
+Iprobe_trim2 0 probe_trim2 dc 0 ac 1
+Iprobe_trim3 0 probe_trim3 dc 0 ac 1
+Iprobe_trim4 0 probe_trim4 dc 0 ac 1
 
 * CHARGE WEIGHTS
 * Set from the probes before the reset run.
-.param c_unit=62.5f c_bridge=66.7f c_trim=2.5f c_top=1.06p
+.param c_unit=62.5f c_bridge=66.7f c_trim0=4.4f c_trim1=3.9f c_trim2=3.7f c_trim3=3.5f c_trim4=3.5f c_top=1.06p
 .include $ROOT/benches/frozen_charge.inc
 
 * NOISE INPUT
@@ -127,24 +139,40 @@ ac dec 1 10k 100k
 let top = -1/(2*pi*frequency*imag(v(mid)))
 let unit = -1/(2*pi*frequency*imag(v(probe_unit)))
 let bridge = -1/(2*pi*frequency*imag(v(probe_bridge)))
-let trim = -1/(2*pi*frequency*imag(v(probe_trim)))
+let trim0 = -1/(2*pi*frequency*imag(v(probe_trim0)))
+let trim1 = -1/(2*pi*frequency*imag(v(probe_trim1)))
+let trim2 = -1/(2*pi*frequency*imag(v(probe_trim2)))
+let trim3 = -1/(2*pi*frequency*imag(v(probe_trim3)))
+let trim4 = -1/(2*pi*frequency*imag(v(probe_trim4)))
 let c_top = top[0]
 let c_top_high = top[1]
 let c_unit = unit[0]
 let c_bridge = bridge[0]
-let c_trim = trim[0]
+let c_trim0 = trim0[0]
+let c_trim1 = trim1[0]
+let c_trim2 = trim2[0]
+let c_trim3 = trim3[0]
+let c_trim4 = trim4[0]
 set c_top_value = $&c_top
 set c_top_high_value = $&c_top_high
 set c_unit_value = $&c_unit
 set c_bridge_value = $&c_bridge
-set c_trim_value = $&c_trim
+set c_trim0_value = $&c_trim0
+set c_trim1_value = $&c_trim1
+set c_trim2_value = $&c_trim2
+set c_trim3_value = $&c_trim3
+set c_trim4_value = $&c_trim4
 
 * RESET NETWORK
 alterparam network=0
 alterparam c_top=$c_top_value
 alterparam c_unit=$c_unit_value
 alterparam c_bridge=$c_bridge_value
-alterparam c_trim=$c_trim_value
+alterparam c_trim0=$c_trim0_value
+alterparam c_trim1=$c_trim1_value
+alterparam c_trim2=$c_trim2_value
+alterparam c_trim3=$c_trim3_value
+alterparam c_trim4=$c_trim4_value
 reset
 noise v(frozen) Vnoise_in dec 10 1k 100G
 let reset_v2 = onoise_total^2
@@ -171,7 +199,11 @@ echo "raw c_top $c_top_value"
 echo "raw c_top_high $c_top_high_value"
 echo "raw c_unit $c_unit_value"
 echo "raw c_bridge $c_bridge_value"
-echo "raw c_trim $c_trim_value"
+echo "raw c_trim0 $c_trim0_value"
+echo "raw c_trim1 $c_trim1_value"
+echo "raw c_trim2 $c_trim2_value"
+echo "raw c_trim3 $c_trim3_value"
+echo "raw c_trim4 $c_trim4_value"
 * CPU seconds of this ngspice process from /proc (its own 'Total analysis time' is elapsed time).
 shell cat /proc/self/stat | xargs -n1 | sed -n -e 4p | xargs ps --no-headers -o ppid -p | xargs -I P cat /proc/P/stat | xargs -n1 | sed -n -e 14p -e 15p | paste -sd+ | bc | xargs -I T echo T / 100 | bc -l | xargs printf %.2f | xargs echo raw ngspice_cpu_s
 rusage all

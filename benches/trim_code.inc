@@ -1,6 +1,6 @@
 * SPAN TRIM CODE
 * Written from the result of make trim (scripts/trim_search.py) at tt and held at every corner.
-.param trim_code=10
+.param trim_code=15
 .param trim_bit0={vdd*(trim_code-2*floor(trim_code/2))}
 .param trim_bit1={vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 .param trim_bit2={vdd*(floor(trim_code/4)-2*floor(trim_code/8))}

@@ -106,41 +106,46 @@ XMsmp_upb smp_gateb smp_gate vpp vpp sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.1
 XMsmp top smp_gate mid vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 12 kohm at 1.0 V at ss_cold with vpp at 2.0 V
 
 * SPAN TRIM
-XCtrim0_0 top trimplate0 cap_cmim w=1.24u l=1.24u   ; 2.5 fF steps, 0.25% of C_T
+* Each step adds 3.415 fF to C_T, 0.31% of the span, so 31 steps take the span from about +4.8%
+* of a segment at code 0 to past -4%, and code 15 zeroes it at tt. A bit that is off ties its plate to the top plate, and the
+* plate's 0.97 fF of switch junction and overlap then loads the top plate, so every bit weighs
+* 0.97 fF less than its MIM. Each bit's caps are sized 3.415 fF + 0.97 fF / 2^k, so the five bits
+* stay binary and the carry from 15 to 16 is one step.
+XCtrim0_0 top trimplate0 cap_cmim w=1.655u l=1.655u   ; 4.37 fF, one step and the plate's 0.97 fF
 Xtrim0 top trimplate0 trim0 vpp vdd vss dac_trim_bit
-XCtrim1_0 top trimplate1 cap_cmim w=1.24u l=1.24u
-XCtrim1_1 top trimplate1 cap_cmim w=1.24u l=1.24u
+XCtrim1_0 top trimplate1 cap_cmim w=1.560u l=1.560u   ; 3.90 fF a cap, two steps and 0.97 fF
+XCtrim1_1 top trimplate1 cap_cmim w=1.560u l=1.560u
 Xtrim1 top trimplate1 trim1 vpp vdd vss dac_trim_bit
-XCtrim2_0 top trimplate2 cap_cmim w=1.24u l=1.24u
-XCtrim2_1 top trimplate2 cap_cmim w=1.24u l=1.24u
-XCtrim2_2 top trimplate2 cap_cmim w=1.24u l=1.24u
-XCtrim2_3 top trimplate2 cap_cmim w=1.24u l=1.24u
+XCtrim2_0 top trimplate2 cap_cmim w=1.510u l=1.510u   ; 3.66 fF a cap
+XCtrim2_1 top trimplate2 cap_cmim w=1.510u l=1.510u
+XCtrim2_2 top trimplate2 cap_cmim w=1.510u l=1.510u
+XCtrim2_3 top trimplate2 cap_cmim w=1.510u l=1.510u
 Xtrim2 top trimplate2 trim2 vpp vdd vss dac_trim_bit
-XCtrim3_0 top trimplate3 cap_cmim w=1.24u l=1.24u
-XCtrim3_1 top trimplate3 cap_cmim w=1.24u l=1.24u
-XCtrim3_2 top trimplate3 cap_cmim w=1.24u l=1.24u
-XCtrim3_3 top trimplate3 cap_cmim w=1.24u l=1.24u
-XCtrim3_4 top trimplate3 cap_cmim w=1.24u l=1.24u
-XCtrim3_5 top trimplate3 cap_cmim w=1.24u l=1.24u
-XCtrim3_6 top trimplate3 cap_cmim w=1.24u l=1.24u
-XCtrim3_7 top trimplate3 cap_cmim w=1.24u l=1.24u
+XCtrim3_0 top trimplate3 cap_cmim w=1.485u l=1.485u   ; 3.55 fF a cap
+XCtrim3_1 top trimplate3 cap_cmim w=1.485u l=1.485u
+XCtrim3_2 top trimplate3 cap_cmim w=1.485u l=1.485u
+XCtrim3_3 top trimplate3 cap_cmim w=1.485u l=1.485u
+XCtrim3_4 top trimplate3 cap_cmim w=1.485u l=1.485u
+XCtrim3_5 top trimplate3 cap_cmim w=1.485u l=1.485u
+XCtrim3_6 top trimplate3 cap_cmim w=1.485u l=1.485u
+XCtrim3_7 top trimplate3 cap_cmim w=1.485u l=1.485u
 Xtrim3 top trimplate3 trim3 vpp vdd vss dac_trim_bit
-XCtrim4_0 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_1 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_2 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_3 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_4 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_5 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_6 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_7 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_8 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_9 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_10 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_11 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_12 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_13 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_14 top trimplate4 cap_cmim w=1.24u l=1.24u
-XCtrim4_15 top trimplate4 cap_cmim w=1.24u l=1.24u
+XCtrim4_0 top trimplate4 cap_cmim w=1.470u l=1.470u   ; 3.48 fF a cap
+XCtrim4_1 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_2 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_3 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_4 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_5 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_6 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_7 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_8 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_9 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_10 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_11 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_12 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_13 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_14 top trimplate4 cap_cmim w=1.470u l=1.470u
+XCtrim4_15 top trimplate4 cap_cmim w=1.470u l=1.470u
 Xtrim4 top trimplate4 trim4 vpp vdd vss dac_trim_bit
 
 * WIRE

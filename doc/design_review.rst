@@ -329,3 +329,8 @@ Closing the transistor rows at ss_cold and ff_hot and running the crossings foun
      - Round-robin search. Smaller reset devices met static at tt but set off solver stops at
        ff_hot; not kept.
      - ``static`` row, ``make trim``
+   * - C6
+     - The trim range ran from +2.1% to -4.4% of a segment, short of +4%.
+     - moderate
+     - Boost tap at 9%, 3.415 fF steps, each bit's caps corrected for its off-plate parasitic.
+     - ``make trim`` rows ``trim_reach_long`` and ``trim_reach_short``; ``doc/notes/span_trim.md``

@@ -172,7 +172,7 @@ def deck(level, code, trim, header, netlist, probes, vdd):
     lines = [select if line.startswith("Vch_sel0 ") else line for line in lines]
     if select not in lines:
         raise measure.MeasureError("the deck has no select source for channel 0")
-    start = measure.ideal_voltage(code, [k / 16.06 for k in range(17)])
+    start = measure.ideal_voltage(code, [k / (16 + measure.BOOST) for k in range(17)])
     vpp = VPP_OVER_VDD * vdd
     starts = [f"v({node})={start:.6f}" for node in wholecircuit.hold_nodes(0)]
     starts += [f"v(xdut.vpp)={vpp:.4f}", f"v(xdut.xpump.xcs.1)={vpp:.4f}",

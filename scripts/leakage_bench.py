@@ -13,13 +13,15 @@ import wholecircuit  # noqa: E402
 NETWORK = {"dac_core": {"top", "lsb", "mid"}, "dac_trim_bit": {"top", "plate"}, "hold_channel": {"mid"}}
 GROUPS = [("xmrst", "reset"), ("xmrlsb", "reset_lsb"), ("xmsmp", "sampling")]
 TERMINALS = ("d", "g", "s", "b")
-BOOST = 0.06
+BOOST = measure.BOOST
 REFERENCE = 1.0
 SETTLED_SHARE = 0.9375   # top plate and lsb at fine code 255, as a fraction of the segment
 LEVELS = {"low": 0, "mid": 8, "high": 15}
 FREQUENCIES = (1e5, 1e6)
 LEAKAGE_RSHUNT = 1e18
-UNIT_SIDE, BRIDGE_SIDE, TRIM_SIDE = 6.40, 6.61, 1.24
+UNIT_SIDE, BRIDGE_SIDE = 6.40, 6.61
+# Side of each trim bit's caps, bit 0 first, as in cells/dac_core.spice.
+TRIM_SIDES = (1.655, 1.560, 1.510, 1.485, 1.470)
 
 
 class BenchError(Exception):
@@ -97,23 +99,30 @@ def level_voltages(segment, reference=REFERENCE, boost=BOOST):
     return low, high, low + SETTLED_SHARE * (high - low)
 
 
-def mim_capacitance(unit, bridge, trim_unit, trim):
-    """MIM capacitance seen at the top plate with every bottom plate held, the LSB array behind the bridge."""
-    units_on = sum(1 << bit for bit in range(5) if (trim >> bit) & 1)
-    return 15 * unit + units_on * trim_unit + bridge * 16 * unit / (bridge + 16 * unit)
+def mim_capacitance(unit, bridge, trim_caps, trim):
+    """MIM capacitance seen at the top plate with every bottom plate held, the LSB array behind the bridge.
+
+    trim_caps holds one cap of each trim bit, bit 0 first; bit k has 2^k of them.
+    """
+    if len(trim_caps) != 5:
+        raise BenchError(f"need one trim cap for each of 5 bits, got {len(trim_caps)}")
+    trim_on = sum((1 << bit) * trim_caps[bit] for bit in range(5) if (trim >> bit) & 1)
+    return 15 * unit + trim_on + bridge * 16 * unit / (bridge + 16 * unit)
 
 
 def nominal_mim(side):
     return 1.5e-15 * side * side + 40e-18 * 4 * side
 
 
-def capacitance_figures(top, top_high, unit, bridge, trim_unit, trim):
-    for name, value in (("c_top", top), ("c_unit", unit), ("c_bridge", bridge), ("c_trim", trim_unit)):
+def capacitance_figures(top, top_high, unit, bridge, trim_caps, trim):
+    named = [("c_top", top), ("c_unit", unit), ("c_bridge", bridge)]
+    named += [(f"c_trim{bit}", value) for bit, value in enumerate(trim_caps)]
+    for name, value in named:
         if not value > 0:
             raise BenchError(f"{name} is not positive: {value}")
     if abs(top_high / top - 1) > measure.FLATNESS_PCT / 100:
         raise BenchError(f"Im(Z) of the top plate moves from {top:.4g} to {top_high:.4g}")
-    mim = mim_capacitance(unit, bridge, trim_unit, trim)
+    mim = mim_capacitance(unit, bridge, trim_caps, trim)
     other = top - mim
     move = unit / nominal_mim(UNIT_SIDE) - 1
     return {"c_top_ff": top * 1e15, "c_mim_ff": mim * 1e15, "non_mim_ff": other * 1e15,
@@ -167,8 +176,9 @@ def deck(header, netlist_path, trim, vector_list):
                      f"v(xhold.xch{channel}.enb)={{2*vdd-0.15}}")
     for channel in range(4):
         lines.append(f".nodeset v(xhold.xch{channel}.tieh)=0 v(xhold.xch{channel}.tiehb)={{2*vdd-0.15}}")
-    for name, side in (("unit", UNIT_SIDE), ("bridge", BRIDGE_SIDE), ("trim", TRIM_SIDE)):
-        lines += [f"XCprobe_{name} probe_{name} 0 cap_cmim w={side:.2f}u l={side:.2f}u",
+    probes = [("unit", UNIT_SIDE), ("bridge", BRIDGE_SIDE)] + [(f"trim{bit}", side) for bit, side in enumerate(TRIM_SIDES)]
+    for name, side in probes:
+        lines += [f"XCprobe_{name} probe_{name} 0 cap_cmim w={side:.3f}u l={side:.3f}u",
                   f"Rprobe_{name} probe_{name} 0 1e12", f"Iprobe_{name} 0 probe_{name} dc 0 ac 1"]
     lines += [".control", "option num_threads=1"]
     for name, segment in LEVELS.items():
@@ -182,10 +192,11 @@ def deck(header, netlist_path, trim, vector_list):
                   "let top = -1/(2*pi*frequency*imag(v(mid)))",
                   "let unit = -1/(2*pi*frequency*imag(v(probe_unit)))",
                   "let bridge = -1/(2*pi*frequency*imag(v(probe_bridge)))",
-                  "let trim = -1/(2*pi*frequency*imag(v(probe_trim)))",
                   "let c_top = top[0]", "let c_top_high = top[1]", "let c_unit = unit[0]",
-                  "let c_bridge = bridge[0]", "let c_trim = trim[0]",
-                  "print c_top c_top_high c_unit c_bridge c_trim"]
+                  "let c_bridge = bridge[0]"]
+        for bit in range(5):
+            lines += [f"let trim{bit} = -1/(2*pi*frequency*imag(v(probe_trim{bit})))", f"let c_trim{bit} = trim{bit}[0]"]
+        lines += ["print c_top c_top_high c_unit c_bridge " + " ".join(f"c_trim{bit}" for bit in range(5))]
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -225,7 +236,7 @@ def parse(text, vector_list):
         lost = set(wanted) - levels[name]["seen"]
         if lost:
             raise BenchError(f"{len(lost)} currents missing at level {name}, e.g. {sorted(lost)[0]}")
-        need = ("c_top", "c_top_high", "c_unit", "c_bridge", "c_trim")
+        need = ("c_top", "c_top_high", "c_unit", "c_bridge") + tuple(f"c_trim{bit}" for bit in range(5))
         if any(key not in levels[name]["caps"] for key in need):
             raise BenchError(f"a capacitance is missing at level {name}")
     return levels
@@ -242,7 +253,8 @@ def figures(levels, trim):
         totals.append(total)
         caps = levels[name]["caps"]
         for key, value in capacitance_figures(caps["c_top"], caps["c_top_high"], caps["c_unit"],
-                                              caps["c_bridge"], caps["c_trim"], trim).items():
+                                              caps["c_bridge"], [caps[f"c_trim{bit}"] for bit in range(5)],
+                                              trim).items():
             result[f"{key}_{name}"] = value
         ratios.append(result[f"non_mim_ff_{name}"])
     result["leak_pa"] = abs(measure.worst(totals))

@@ -12,6 +12,9 @@ RAW = re.compile(r"^raw\s+(\S+)\s+(\S+)\s*$")
 # or from /proc (the plain decks), on a line of their own.
 CPU = re.compile(r"^raw ngspice_cpu_s ([0-9.eE+-]+)\s*$", re.M)
 FLATNESS_PCT = 1.0
+# epsilon of cells/ladder.spice: each boost tap sits this fraction of a segment above its main tap,
+# and vref sits at the top boost tap.
+BOOST = 0.09
 
 
 class MeasureError(Exception):

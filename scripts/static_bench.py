@@ -25,7 +25,7 @@ def committed_trim(path=TRIM_FILE):
     raise wholecircuit.DeckError(f"{path} has no trim_code")
 
 
-def nominal_voltage(code, reference=1.0, boost=0.06):
+def nominal_voltage(code, reference=1.0, boost=measure.BOOST):
     """Rough held voltage, only for the start of the hold nodes."""
     return reference * (code / 256.0) / (16 + boost)
 

@@ -161,7 +161,7 @@ def test_deck_selects_channel_zero_late_and_starts_near_the_code():
     text = charge_bench.deck("mid", 0x7FF, 5, "/h", "/n", probes, 1.2)
     assert "Vch_sel0 ch_sel0_s 0 PWL(0 0 1050n 0 1052n {vdd})" in text
     assert "Vch_sel1 ch_sel1_s 0 {vdd*0}" in text
-    start = 0x7FF / 256 / 16.06
+    start = 0x7FF / 256 / 16.09
     assert f"v(out0)={start:.6f}" in text and f"v(xdut.xhold.xch0.xcap.1)={start:.6f}" in text
     assert "meas tran q_open_xmdemux_s integ i(v.xdut.xhold.xch0.vq_xmdemux_s)" in text
     assert "q_open_xmdemux_d" not in text

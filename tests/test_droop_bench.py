@@ -54,7 +54,7 @@ def test_deck_writes_the_held_channel_then_serves_the_other():
     assert "Vtap_sel15 tap_sel15_s 0 PWL(0 {vdd} 2050n {vdd} 2052n 0)" in text
     assert "Vch_sel2 ch_sel2_s 0 {vdd*0}" in text
     for node in ("out0", "xdut.xhold.xch0.xcap.1", "xcload0.1", "xcload2.1"):
-        assert f"v({node})=0.996021" in text
+        assert f"v({node})=0.994164" in text
     assert "v(xcload1.1)=0.000000" in text and "v(xdut.vpp)=2.5476" in text
     assert "meas tran high_start find v(out0) at=2100n" in text
     assert "meas tran high_8us find v(out0) at=10100n" in text

@@ -11,7 +11,10 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 343.15
 AREA_CAP = 1.5e-3   # F/m2
 EDGE_CAP = 4e-11   # F/m
-UNIT, BRIDGE, TRIM = 6.4e-6, 6.61e-6, 1.24e-6
+UNIT, BRIDGE = 6.4e-6, 6.61e-6
+# Side of each trim bit's caps, bit 0 first, as in cells/dac_core.spice: unequal, so a bit read
+# with another bit's cap would move the sum.
+TRIM = (1.655e-6, 1.560e-6, 1.510e-6, 1.485e-6, 1.470e-6)
 TOP_PARASITIC = 30e-15
 
 
@@ -39,7 +42,7 @@ def network(trim_bits, bridge=BRIDGE):
         lines += [f"XClsb{bit}_{unit} lsb plate{bit} cap_cmim w={UNIT} l={UNIT}" for unit in range(count)]
         lines.append(f"Rplate{bit} plate{bit} vlo {2 + bit}k")
     for bit in range(5):
-        lines += [f"XCtrim{bit}_{unit} top trimplate{bit} cap_cmim w={TRIM} l={TRIM}" for unit in range(2 ** bit)]
+        lines += [f"XCtrim{bit}_{unit} top trimplate{bit} cap_cmim w={TRIM[bit]} l={TRIM[bit]}" for unit in range(2 ** bit)]
         if trim_bits[bit]:
             lines.append(f"Rtrim{bit} trimplate{bit} 0 20k")
         else:
@@ -51,15 +54,16 @@ def network(trim_bits, bridge=BRIDGE):
 def expected_top(trim_bits, side=BRIDGE):
     unit, bridge = mim(UNIT), mim(side)
     lsb_total = 16 * unit + bridge
-    units_on = sum(2 ** bit for bit, on in enumerate(trim_bits) if on)
-    top_total = 15 * unit + units_on * mim(TRIM) + bridge + TOP_PARASITIC
+    trim_on = sum(2 ** bit * mim(TRIM[bit]) for bit, on in enumerate(trim_bits) if on)
+    top_total = 15 * unit + trim_on + bridge + TOP_PARASITIC
     return top_total - bridge * bridge / lsb_total
 
 
 def frozen_variance(tmp_path, trim_bits, top, bridge=BRIDGE):
     params = " ".join(f"trim_bit{bit}={1.2 if on else 0}" for bit, on in enumerate(trim_bits))
     deck = ["* frozen charge of a pure capacitor network", ".temp 70", f".param {params}",
-            f".param c_unit={mim(UNIT)} c_bridge={mim(bridge)} c_trim={mim(TRIM)} c_top={top}"]
+            f".param c_unit={mim(UNIT)} c_bridge={mim(bridge)} c_top={top}",
+            ".param " + " ".join(f"c_trim{bit}={mim(side)}" for bit, side in enumerate(TRIM))]
     deck += network(trim_bits, bridge)
     deck += ["Xcore vlo core", "Rtap vlo 0 5k", f".include {INCLUDE}",
              "Vin in 0 dc 0 ac 1", "Rin in 0 1k",

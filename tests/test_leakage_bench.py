@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -63,21 +64,35 @@ def test_plate_terminals_count_only_for_bits_that_are_off():
 def test_level_voltages():
     low, high, level = leakage_bench.level_voltages(15)
     assert high == pytest.approx(1.0)
-    assert low == pytest.approx(15 / 16.06)
+    assert low == pytest.approx(15 / 16.09)
     assert level == pytest.approx(low + 0.9375 * (high - low))
     assert leakage_bench.level_voltages(0)[0] == 0.0
 
 
+EQUAL_TRIM = [2.5e-15] * 5
+
+
 def test_mim_capacitance_known_answer():
-    assert leakage_bench.mim_capacitance(C0, BRIDGE, 2.5e-15, 5) == pytest.approx(1012.5e-15)
-    assert leakage_bench.mim_capacitance(C0, BRIDGE, 2.5e-15, 0) == pytest.approx(1000e-15)
-    assert leakage_bench.mim_capacitance(C0, BRIDGE, 2.5e-15, 16) == pytest.approx(1040e-15)
+    assert leakage_bench.mim_capacitance(C0, BRIDGE, EQUAL_TRIM, 5) == pytest.approx(1012.5e-15)
+    assert leakage_bench.mim_capacitance(C0, BRIDGE, EQUAL_TRIM, 0) == pytest.approx(1000e-15)
+    assert leakage_bench.mim_capacitance(C0, BRIDGE, EQUAL_TRIM, 16) == pytest.approx(1040e-15)
+
+
+def test_mim_capacitance_weighs_each_trim_bit_by_its_own_cap():
+    # Caps of 1 to 5 fF on bits 0 to 4: code 5 is 1 + 4 * 3 fF, code 16 is 16 * 5 fF, and a
+    # list in the other order gives other sums.
+    caps = [1e-15, 2e-15, 3e-15, 4e-15, 5e-15]
+    assert leakage_bench.mim_capacitance(C0, BRIDGE, caps, 5) == pytest.approx(1013e-15)
+    assert leakage_bench.mim_capacitance(C0, BRIDGE, caps, 16) == pytest.approx(1080e-15)
+    assert leakage_bench.mim_capacitance(C0, BRIDGE, caps[::-1], 5) == pytest.approx(1017e-15)
+    with pytest.raises(leakage_bench.BenchError):
+        leakage_bench.mim_capacitance(C0, BRIDGE, caps[:4], 5)
 
 
 def test_capacitance_figures_known_answer():
     unit = leakage_bench.nominal_mim(leakage_bench.UNIT_SIDE) * 0.9
-    mim = leakage_bench.mim_capacitance(unit, BRIDGE, 2.5e-15, 5)
-    figures = leakage_bench.capacitance_figures(mim + 20e-15, mim + 20e-15, unit, BRIDGE, 2.5e-15, 5)
+    mim = leakage_bench.mim_capacitance(unit, BRIDGE, EQUAL_TRIM, 5)
+    figures = leakage_bench.capacitance_figures(mim + 20e-15, mim + 20e-15, unit, BRIDGE, EQUAL_TRIM, 5)
     assert figures["non_mim_ff"] == pytest.approx(20, rel=1e-6)
     assert figures["mim_move_pct"] == pytest.approx(-10, rel=1e-6)
     assert figures["gain_drift_pct"] == pytest.approx(-10 * 20e-15 / (mim + 20e-15), rel=1e-6)
@@ -86,9 +101,9 @@ def test_capacitance_figures_known_answer():
 
 def test_capacitance_figures_reject_a_probe_that_is_not_flat():
     with pytest.raises(leakage_bench.BenchError):
-        leakage_bench.capacitance_figures(1.0e-12, 0.95e-12, C0, BRIDGE, 2.5e-15, 5)
+        leakage_bench.capacitance_figures(1.0e-12, 0.95e-12, C0, BRIDGE, EQUAL_TRIM, 5)
     with pytest.raises(leakage_bench.BenchError):
-        leakage_bench.capacitance_figures(1.0e-12, 1.0e-12, 0.0, BRIDGE, 2.5e-15, 5)
+        leakage_bench.capacitance_figures(1.0e-12, 1.0e-12, 0.0, BRIDGE, EQUAL_TRIM, 5)
 
 
 # RESULTS
@@ -108,7 +123,7 @@ def log(currents):
         lines.append("c_top_high = 1.049000e-12,0.000000e+00")
         lines.append(f"c_unit = {C0:e},0.000000e+00")
         lines.append(f"c_bridge = {BRIDGE:e},0.000000e+00")
-        lines.append("c_trim = 2.500000e-15,0.000000e+00")
+        lines += [f"c_trim{bit} = 2.500000e-15,0.000000e+00" for bit in range(5)]
     return "\n".join(lines) + "\n"
 
 
@@ -136,6 +151,14 @@ def test_parse_fails_on_missing_or_garbled_current():
         leakage_bench.parse(text.replace("= 1.000000e-12", "= nan1", 1), VECTORS)
     with pytest.raises(leakage_bench.BenchError):
         leakage_bench.parse(text.split("level high")[0], VECTORS)
+    with pytest.raises(leakage_bench.BenchError):
+        leakage_bench.parse(text.replace("c_trim3 = ", "c_other3 = ", 1), VECTORS)
+
+
+def test_deck_probes_each_trim_bit_at_its_own_side():
+    lines = leakage_bench.deck("/h", "/n", 5, VECTORS).splitlines()
+    assert "XCprobe_trim0 probe_trim0 0 cap_cmim w=1.655u l=1.655u" in lines
+    assert "XCprobe_trim4 probe_trim4 0 cap_cmim w=1.470u l=1.470u" in lines
 
 
 def test_deck_holds_the_share_state_without_the_solver_shunt():
@@ -144,3 +167,13 @@ def test_deck_holds_the_share_state_without_the_solver_shunt():
     hold = next(line for line in lines if line.startswith("Xhold "))
     assert " rst rstb dmx dmxb " in hold
     assert "Vlatch0 xhold.xch0.latch 0 {vdd}" in lines and "Vlatch3 xhold.xch3.latch 0 0" in lines
+
+
+def test_trim_sides_follow_the_dac_core_cell():
+    path = os.path.join(os.path.dirname(__file__), "..", "cells", "dac_core.spice")
+    with open(path) as handle:
+        text = handle.read()
+    for bit, side in enumerate(leakage_bench.TRIM_SIDES):
+        caps = re.findall(rf"^XCtrim{bit}_\d+ top trimplate{bit} cap_cmim w=(\S+)u l=(\S+)u", text, re.M)
+        assert len(caps) == 2 ** bit
+        assert all(float(w) == side and float(l) == side for w, l in caps)

@@ -37,7 +37,7 @@ def test_deck_averages_one_refresh_period_without_the_reference_ladder():
     assert "Xreference" not in text
     assert "Vsup vdd 0 {vdd}" in text
     assert "Vch_sel2 ch_sel2_s 0 PWL(0 0 50n 0 52n 0 2050n 0 2052n 0 4050n 0 4052n {vdd}" in text
-    assert "v(xcload3.1)=0.930106" in text and "v(xdut.xpump.xcs.1)=2.3160" in text
+    assert "v(xcload3.1)=0.928372" in text and "v(xdut.xpump.xcs.1)=2.3160" in text
 
 
 def test_failed_simulation_exits_non_zero(failing_ngspice):

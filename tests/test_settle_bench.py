@@ -53,7 +53,7 @@ def test_settled_deck_starts_near_full_scale_and_reads_one_period_apart():
     text = settle_bench.settled_deck(5, "/h", "/n", 1.2)
     assert "Vtap_sel15 tap_sel15_s 0 {vdd*1}" in text and "Vcode0 code0_s 0 {vdd*1}" in text
     for node in ("out0", "xdut.xhold.xch0.xcap.1", "xcload0.1"):
-        assert f"v({node})=0.996021" in text
+        assert f"v({node})=0.994164" in text
     assert "meas tran held_settled find v(out0) at=20100n" in text
     assert "meas tran held_period_before find v(out0) at=12100n" in text
 

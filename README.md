@@ -85,7 +85,7 @@ search served one channel every cycle and gave code 9, because the span in that 
 
 | Block | File | Contents |
 |---|---|---|
-| ladder | `cells/ladder.spice` | 32 rppd resistors, 12.45 kohm a segment, boost taps 6% of a segment above each main tap |
+| ladder | `cells/ladder.spice` | 32 rppd resistors, 12.45 kohm a segment, boost taps 9% of a segment above each main tap |
 | tap_mux | `cells/tap_mux.spice` | two 16:1 muxes with select latches open only in reset |
 | dac_core | `cells/dac_core.spice` | split cap_cmim DAC, bottom-plate gates, top-plate reset, hv sampling switch and 5-bit MIM trim gated from vpp |
 | dac_drivers | `cells/dac_drivers.spice` | one slice a bit: code latch and break-before-make bottom-plate drive from sensed gates |
@@ -165,4 +165,5 @@ met to missed (93.6 uV at ff_hot). The planted fault pump_cap_length did not mov
 - `doc/design_review.rst`: the review cases of the plan and what covers each.
 - `doc/notes/`: switch devices and design failures met, with cause and fix.
 - `doc/notes/static.md`: the static row at the corners and what is left of it at ff_hot.
+- `doc/notes/span_trim.md`: the span trim range, its step and the binary correction of its bits.
 - `doc/notes/crossings.md`: every run at the crossings of the sign-off corners.
