@@ -323,8 +323,8 @@ Closing the transistor rows at ss_cold and ff_hot and running the crossings foun
        rows of ``benches/crossings.toml``; misses there stand in ``signoff/pending``.
      - ``doc/notes/crossings.md``
    * - C5
-     - A one-channel trim search gave code 9; the round robin needs 10, where segment 7 reads
-       502 uV low at tt.
+     - A one-channel trim search reads the span about 140 uV shorter than the round robin;
+       segment 7 reads about 490 uV low at tt.
      - serious
      - Round-robin search. Smaller reset devices met static at tt but set off solver stops at
        ff_hot; not kept.

@@ -25,28 +25,28 @@ sequencer gives a written channel a 64-cycle burst and refreshes every channel e
 ## Results
 
 Every figure below comes from the transistor schematic of every block (no layout is drawn yet),
-run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit 39dc9cd on a clean clone
-with an empty HOME, with span trim code 10, unless the Run column says otherwise. No figure comes
+run by `signoff run signoff/toboggan_bias.toml` in the CI run of commit d86a742 on a clean clone
+with an empty HOME, with span trim code 15, unless the Run column says otherwise. No figure comes
 from the model, which is not built yet.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| function.error_uv | at most 490 uV | 554 uV, missed (0xFA0 +554, 0x555 -513, 0x0FF -500, 0xAAA -165 uV) | tt | schematic | CI, 39dc9cd |
+| function.error_uv | at most 490 uV | 589 uV, missed (0xFA0 +589, 0x555 -545, 0x0FF -390, 0xAAA -158 uV) | tt | schematic | CI, d86a742 |
 | function.error_uv | at most 490 uV | 670 uV at ss_cold, missed; at ff_hot the 0xFA0 deck stopped at 19.55 us and the others read up to -706 uV; not run on the present cells | ss_cold, ff_hot | schematic | `signoff sim benches/design.toml function` by hand, 939571f |
-| function.latch_margin_ns | printed only | 72.2 ns | tt | schematic | CI, 39dc9cd |
-| function.cpu_s_per_cycle | at most 4 s (plan) | 26.4 s, missed | tt | schematic | CI, 39dc9cd |
-| noise.held_uv | at most 50 uV | 32.2 to 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, 39dc9cd |
-| power.analog_uw | at most 15 uW | 9.36 uW, met | tt | schematic | CI, 39dc9cd |
-| startup.vpp_ratio | at least 1.8 | 1.847, 1.862 and 1.828, met | tt, ss_cold, ff_hot | schematic | CI, 39dc9cd |
-| startup.share_tau_ns | printed only | 12.2, 22 and 9.5 ns at the top code | tt, ss_cold, ff_hot | schematic | CI, 39dc9cd |
-| settle.error_uv | at most 120 uV | 0 uV, met | tt | schematic | CI, 39dc9cd |
-| droop.droop_8us_uv | at most 250 uV | 15 uV, met (56 uV after 32 us; 7.35 pA implied) | ff_hot | schematic | CI, 39dc9cd |
-| static.error_uv | at most 490 uV | 502 uV at tt missed, 470 uV at ss_cold met; at ff_hot the deck below the crossing stopped with 'timestep too small' at 11.27 us, not measured | tt, ss_cold, ff_hot | schematic | CI, 39dc9cd |
-| static.tap_loading_uv | printed only | 239 and 537 uV, each bus against its unloaded tap at the end of the last share | tt, ss_cold | schematic | CI, 39dc9cd |
-| charge.charge_net_fc | at most 0.1 fC (plan) | 1.008, 0.827 and 0.986 fC, missed | tt, ss_cold, ff_hot | schematic | CI, 39dc9cd |
-| leakage.leak_pa | at most 50 pA (plan) | 14.4 and 0.44 pA met, 697.8 pA missed | tt, ss_cold, ff_hot | schematic | CI, 39dc9cd |
-| leakage.non_mim_ff | at most 12 fF (plan) | 32.7, 32.8 and 33.4 fF, missed | tt, ss_cold, ff_hot | schematic | CI, 39dc9cd |
-| phase_gen gaps | at least 2 ns (plan) | every gap met: gap_rst_smp 2.03 to 3.16 ns, gap_smp_cnv 6.8 to 9.6 ns, gap_cnv_share 2.75 to 4.10 ns, gap_hi_lo 2.11 to 4.79 ns, demux gaps 34 to 50 ns | tt, ss_cold, ff_hot | schematic | CI, 39dc9cd |
+| function.latch_margin_ns | printed only | 72.2 ns | tt | schematic | CI, d86a742 |
+| function.cpu_s_per_cycle | at most 4 s (plan) | 29.1 s, missed | tt | schematic | CI, d86a742 |
+| noise.held_uv | at most 50 uV | 33.9 to 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, d86a742 |
+| power.analog_uw | at most 15 uW | 9.36 uW, met | tt | schematic | CI, d86a742 |
+| startup.vpp_ratio | at least 1.8 | 1.847, 1.862 and 1.828, met | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
+| startup.share_tau_ns | printed only | 12.4, 22.7 and 9.7 ns at the top code | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
+| settle.error_uv | at most 120 uV | 0 uV, met | tt | schematic | CI, d86a742 |
+| droop.droop_8us_uv | at most 250 uV | 15 uV, met (56 uV after 32 us; 7.35 pA implied) | ff_hot | schematic | CI, d86a742 |
+| static.error_uv | at most 490 uV | 492 uV at tt missed, 485 uV at ss_cold met; at ff_hot the deck below the crossing stopped with 'timestep too small' at 18.77 us, not measured | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
+| static.tap_loading_uv | printed only | 307 and 680 uV, each bus against its unloaded tap at the end of the last share | tt, ss_cold | schematic | CI, d86a742 |
+| charge.charge_net_fc | at most 0.1 fC (plan) | 0.886, 0.657 and 0.888 fC, missed | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
+| leakage.leak_pa | at most 50 pA (plan) | 14.6 and 0.44 pA met, 706.4 pA missed | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
+| leakage.non_mim_ff | at most 12 fF (plan) | 30.7, 30.7 and 31.3 fF, missed | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
+| phase_gen gaps | at least 2 ns (plan) | every gap met: gap_rst_smp 2.03 to 3.16 ns, gap_smp_cnv 6.8 to 9.6 ns, gap_cnv_share 2.75 to 4.10 ns, gap_hi_lo 2.11 to 4.79 ns, demux gaps 34 to 50 ns | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
 | crossings | the rows above | settle and pump_startup met everywhere; gap_rst_smp 1.61 ns at ff_cold_high_supply; charge, leakage and non-MIM missed as at the sign-off corners | six crossings | schematic | `make -k -j4` of the crossing logs on a clone of 9a4bf7f, `doc/notes/crossings.md` |
 | solver check, largest change | at most 20 uV (plan) | 6 and 2 uV met, 26 uV at ff_hot missed | tt, ss_cold, ff_hot | schematic | `make solver-check` by hand, 1925876 |
 | linearity.dnl_lsb, static.model_error_lsb | | not built | | model | |
@@ -55,19 +55,22 @@ from the model, which is not built yet.
 The function bench runs in CI at tt only, and its row at the other corners stands in
 `signoff/pending` with the figures of the runs by hand. The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in a transient. The charge bench puts the fixed point of
-a channel at -553 to +364 uV at tt (CI run of 39dc9cd), from the charge that the switches leave on the hold each
+a channel at -483 to +339 uV at tt (CI run of d86a742), from the charge that the switches leave on the hold each
 cycle, which is most of what the function and static rows miss by. Below the crossing the static
 row also loses about 100 uV at ff_hot to buses that have not settled back to their taps by the end
 of the share (`doc/notes/static.md`). A whole-circuit deck that stops with 'timestep too small'
 stops where one Newton solve runs away at a fast self-timed edge and ngspice does not recover from
 it (`doc/notes/whole_circuit.md`).
 
-The span trim code is 10. `make trim` found it at tt on the cells of 71389e6 (schematic). The
-search reads the span in the round robin, with fine codes 0 and 255 of segment 7 on two of the
-four channels, and steps from the committed code until two adjacent codes bracket the zero. The
-span error is +1286 uV at trim code 0, +91 uV at 9, -52 uV at 10 and -2764 uV at 31. The earlier
-search served one channel every cycle and gave code 9, because the span in that state is about
-140 uV shorter than in the round robin (`doc/notes/static.md`).
+The span trim code is 15. `make trim` found it at tt on the cells of d86a742 (schematic, run by
+hand on the working tree that became that commit). The search reads the span in the round robin,
+with fine codes 0 and 255 of segment 7 on two of the four channels, and steps from the committed
+code until two adjacent codes bracket the zero. The span error is +2966 uV (+4.79% of a segment)
+at trim code 0, +187 uV at 14, -2 uV at 15, -190 uV at 16 and -2906 uV (-4.69%) at 31, so the
+rows `trim_reach_long` and `trim_reach_short` of `benches/design.toml` meet the specification's
++4% and -4%. A search that serves one channel every cycle reads the span about 140 uV shorter
+than the round robin does (`doc/notes/static.md`), so the search runs in the round robin. Each
+trim step is 3.415 fF, 0.31% of the span (`doc/notes/span_trim.md`).
 
 ## Pins
 
@@ -130,35 +133,34 @@ is not met yet, and every part of the specification that is not built yet, stand
 `signoff/pending` with its reason. CI (`.ci/run`) runs the tests and the whole sign-off and prints
 that list.
 
-The full CI run on commit 39dc9cd, on a clean clone with an empty HOME, passed the 153 unit
+The full CI run on commit d86a742, on a clean clone with an empty HOME, passed the 158 unit
 tests and ended with `SIGNOFF OPEN` (exit 0): every item that failed stands in `signoff/pending`,
-and nothing is signed off. It took 4779 s (80 minutes) on 8 logical cores, over the 40 minutes
-that CI may take, and its benches printed about 32,100 CPU s against 12,000. Each bench prints its
+and nothing is signed off. It took 5570 s (93 minutes) on 8 logical cores, over the 40 minutes
+that CI may take, and its benches printed about 36,200 CPU s against 12,000. Each bench prints its
 own CPU seconds as `cpu_s`, the user and system time of its ngspice processes. In the run of
-39dc9cd:
+d86a742:
 
 | Bench | Corners | Whole-circuit cycles a deck | CPU s |
 |---|---|---|---|
-| static | tt, ss_cold, ff_hot | 96, two decks a corner | 9594 at tt and ss_cold; at ff_hot none printed, the deck below the crossing stopped |
-| function | tt | 88, four decks | 8968 |
-| droop | ff_hot | 68, two decks | 3611 |
-| startup | tt, ss_cold, ff_hot | 40 | 3260 |
-| settle | tt | 68 and 40 | 2888 |
-| charge | tt, ss_cold, ff_hot | 12, three decks a corner | 2813 |
-| power | tt | 20 | 505 |
-| phase_gen | tt, ss_cold, ff_hot | 4.6 | 346 |
-| noise, leakage | tt, ss_cold, ff_hot | .noise and .op | 45 |
-| faults | hold_cap_decimal (noise), pump_cap_length (power) | | 421 |
+| static | tt, ss_cold, ff_hot | 96, two decks a corner | 10,753 at tt and ss_cold; at ff_hot none printed, the deck below the crossing stopped |
+| function | tt | 88, four decks | 10,010 |
+| droop | ff_hot | 68, two decks | 4049 |
+| startup | tt, ss_cold, ff_hot | 40 | 3502 |
+| settle | tt | 68 and 40 | 3274 |
+| charge | tt, ss_cold, ff_hot | 12, three decks a corner | 3107 |
+| power | tt | 20 | 579 |
+| phase_gen | tt, ss_cold, ff_hot | 4.6 | 389 |
+| noise, leakage | tt, ss_cold, ff_hot | .noise and .op | 64 |
+| faults | hold_cap_decimal (noise), pump_cap_length (power) | | 505 |
 
-A whole-circuit cycle took about 26 CPU s in this run (the function bench), where up to sixteen simulations shared the
-8 logical cores, against about 20 s in the CI run of 9a4bf7f (3669 s, 25,400 CPU s) and 17 s in the CI run of 0c352f0 (3030 s, 21,200 CPU s) before the
-convert ramp of f080454, which costs about 23% more a cycle (`doc/notes/phase_gen.md`). The
-function bench writes one channel in each of its four decks and runs them side by side, so its
-wall time is that of one 88-cycle deck.
+A whole-circuit cycle took about 29 CPU s in this run (the function bench), where up to sixteen
+simulations shared the 8 logical cores; the same decks read 26 s a cycle in the CI run of 39dc9cd
+(4779 s, 32,100 CPU s). The function bench writes one channel in each of its four decks and runs
+them side by side, so its wall time is that of one 88-cycle deck.
 
 The planted fault hold_cap_decimal (a hold capacitor a tenth of its size) moves the noise row from
 met to missed (93.6 uV at ff_hot). The planted fault pump_cap_length did not move the power row
-(9.444 against 9.365 uW in the CI run of 39dc9cd) and stands in `signoff/pending` as a listed miss.
+(9.435 against 9.357 uW in the CI run of d86a742) and stands in `signoff/pending` as a listed miss.
 
 ## Documents
 

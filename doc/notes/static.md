@@ -85,7 +85,7 @@ Attempt 3 keeps the devices of attempt 1 and the L = 5 um ramp of the cells, and
 
 `scripts/first_nan.py` on that copy (armed after 38 s) gave the first NaN in `eval_0` of `psp103.osdi`, for devices of the bottom-plate drivers (`xdut.xdrivers.xbit4.xmlob_pb`, `xdut.xdrivers.xbit5.xmgo_nb`), at the trial time 1.02598 us, one step after the last accepted point. 554 of the 3525 iterate values were beyond 5 V. The largest named ones were bit 5 of dac_drivers (`go_stack` at −6.2e6 V, `lob5` at −5.1e6 V, `go_n` at −3.9e6 V), and then the hib buses near 1e5 V. So Newton ran away at a driver edge after the clock, not at the reset switches. We read this as the change of reset devices moving where such a runaway falls; the cells have runaways of their own at ff_hot (the static deck below the crossing, and the charge deck at mid-scale in the CI run of 9a4bf7f). The droop row, met at 15 uV on the cells, would go unmeasured at ff_hot, so attempt 3 is left out as well. Its trim search and its static decks at tt were stopped before they ended, to free the cores, and gave no figure.
 
-## The static row on the cells, with code 10
+## The static row on the cells of 71389e6, with code 10
 
 The cells keep the 2 um top-plate and 1 um lsb reset devices. The static bench with trim code 10, six periods and holds started 450 uV under their codes (`signoff sim signoff/toboggan_bias.toml static --corner C` by hand on 6414ae6, the cells of 71389e6, schematic, three corners side by side):
 
@@ -101,5 +101,20 @@ The cells keep the 2 um top-plate and 1 um lsb reset devices. The static bench w
 
 At ff_hot the deck below the crossing stopped with 'timestep too small' at 11.2668 us (node `clk`), and a copy that ends at 11.4 us stops at the same time. The CI run of 39dc9cd read the same figures at tt and ss_cold and stopped at the same time at ff_hot. With trim code 9 and four periods the same deck ran to its end in the CI run of 9a4bf7f (597 uV). `scripts/first_nan.py` on the 11.4 us copy (armed after 60 s) gave the first NaN in `eval_0` of `psp103.osdi` for hv devices of the channel 2 hold (`xdut.xhold.xch2.xmdemux`, `xmtie_n`) at the trial time 11.26725 us, 17 ns after the falling clock edge, with 1831 of 3710 iterate values beyond 5 V. The largest named ones were again in the bottom-plate drivers, bit 7 this time (`lob7` and `lob_stack` near 9e13 V, `go_n`, `go_stack`, `lo7`), and then `cnv_low` of phase_gen. So the cells' own stop and that of attempt 3 start at the same place, a dac_drivers edge, of the kind of `doc/notes/whole_circuit.md`.
 
-The row stays missed at tt by 12 uV after three recorded attempts. Attempts 1 and 2 met it at tt and ss_cold, and attempt 3 was not run to its end at tt; each set off a solver stop at ff_hot in a deck that runs to its end on the cells (static or droop). What keeps it out of reach is that the whole-circuit decks stop, not the circuit. The switch charge at mid-scale is the cause, and smaller reset switches are the fix that worked. They can go in once the decks run through the runaway at a driver edge (a solver setting qualified against `make solver-check`, or a driver edge that the step does not jump into).
+The row stayed missed at tt by 12 uV with code 10 after three recorded attempts. Attempts 1 and 2 met it at tt and ss_cold, and attempt 3 was not run to its end at tt; each set off a solver stop at ff_hot in a deck that runs to its end on the cells (static or droop). What keeps it out of reach is that the whole-circuit decks stop, not the circuit. The switch charge at mid-scale is the cause, and smaller reset switches are the fix that worked. They can go in once the decks run through the runaway at a driver edge (a solver setting qualified against `make solver-check`, or a driver edge that the step does not jump into).
 
+## The static row with the trim range of d86a742, code 15
+
+d86a742 moves the boost tap to 9% of a segment and sizes the trim steps so that code 15 zeroes the span at tt (`doc/notes/span_trim.md`). The CI run of d86a742 (schematic, six periods, holds started 450 uV under their codes) reads:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| error 0x7FC / 0x7FD / 0x7FE / 0x7FF (uV) | −489 / −492 / −481 / −484 | −485 / −483 / −450 / −440 | deck stopped at 18.77 us |
+| error 0x800 / 0x801 / 0x802 / 0x803 (uV) | −413 / −408 / −395 / −394 | −321 / −296 / −259 / −244 | not reported |
+| error_uv (limit 490) | 492, missed | 485, met | not measured |
+| last_period_drift_uv | 3 | 4 | |
+| bus vlo / vhi, segment 7 deck (uV) | −260 / −307 | −530 / −680 | |
+| bus vlo / vhi, segment 8 deck (uV) | +70 / +60 | +198 / +156 | |
+| cpu_s | 5413 | 5340 | |
+
+The same bench by hand at tt on the working tree of d86a742 read the same figures. At ff_hot the deck below the crossing stopped with 'timestep too small' at 18.77 us (node `clk`); the first NaN of this stop has not been traced. The row misses at tt by 2 uV and stays in `signoff/pending` with the analysis above: the switch charge at mid-scale is the cause, and smaller reset switches are the fix that worked, once the decks run through the runaway at a driver edge.
