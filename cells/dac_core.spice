@@ -107,9 +107,9 @@ XMsmp top smp_gate mid vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u 
 
 * SPAN TRIM
 * Each step adds 3.415 fF to C_T, 0.31% of the span, so 31 steps take the span from about +4.8%
-* of a segment at code 0 to past -4%, and code 15 zeroes it at tt. A bit that is off ties its plate to the top plate, and the
-* plate's 0.97 fF of switch junction and overlap then loads the top plate, so every bit weighs
-* 0.97 fF less than its MIM. Each bit's caps are sized 3.415 fF + 0.97 fF / 2^k, so the five bits
+* of a segment at code 0 to past -4%, and code 15 zeroes it at tt. A bit that is off ties its
+* plate to the top plate, and the plate's 0.97 fF of switch junction and overlap then loads the
+* top plate, so every bit weighs 0.97 fF less than its MIM. Each bit's caps are sized 3.415 fF + 0.97 fF / 2^k, so the five bits
 * stay binary and the carry from 15 to 16 is one step.
 XCtrim0_0 top trimplate0 cap_cmim w=1.655u l=1.655u   ; 4.37 fF, one step and the plate's 0.97 fF
 Xtrim0 top trimplate0 trim0 vpp vdd vss dac_trim_bit

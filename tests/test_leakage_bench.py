@@ -177,3 +177,11 @@ def test_trim_sides_follow_the_dac_core_cell():
         caps = re.findall(rf"^XCtrim{bit}_\d+ top trimplate{bit} cap_cmim w=(\S+)u l=(\S+)u", text, re.M)
         assert len(caps) == 2 ** bit
         assert all(float(w) == side and float(l) == side for w, l in caps)
+
+
+def test_noise_bench_probes_the_same_trim_sides():
+    path = os.path.join(os.path.dirname(__file__), "..", "benches", "noise.sp")
+    with open(path) as handle:
+        text = handle.read()
+    for bit, side in enumerate(leakage_bench.TRIM_SIDES):
+        assert f"XCprobe_trim{bit} probe_trim{bit} 0 cap_cmim w={side:.3f}u l={side:.3f}u" in text

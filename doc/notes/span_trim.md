@@ -14,7 +14,7 @@ Cause: with the boost tap at ε = 6% of a segment, the fine span is (1 + ε)·C_
 - The trim step goes from 2.5 to 3.415 fF, 0.31% of the span, so 31 steps reach past −4% from about +4.8% at code 0.
 - Each bit that is off ties its plate to the top plate, and the plate's switch junction and overlap, 0.97 fF, then loads the top plate; a bit that is on grounds it. So every bit weighs 0.97 fF less than its MIM, and the carry from code 15 to 16 was two steps. Each bit's caps are now 3.415 fF + 0.97 fF / 2^k (sides 1.655, 1.560, 1.510, 1.485 and 1.470 um for bits 0 to 4), so the bits stay binary. The leakage and noise benches probe one cap of each bit for C_MIM and the frozen charge.
 
-An AC deck of dac_core alone at tt (top plate and mid floating, bottom plates held, run by hand and not committed) reads C_T at every trim code. With equal 1.48 um caps the steps were 2.55 fF at bit 0 and 6.45 fF at the carry from 15 to 16; with the sides above every step is 3.36 to 3.50 fF, and codes 0 to 31 add 105.9 fF.
+An AC deck of the dac_core schematic alone at tt (top plate and mid floating, bottom plates held, run by hand and not committed) reads C_T at every trim code. With equal 1.48 um caps the steps were 2.55 fF at bit 0 and 6.45 fF at the carry from 15 to 16; with the sides above every step is 3.36 to 3.50 fF, and codes 0 to 31 add 105.9 fF.
 
 ## Attempts
 
@@ -28,6 +28,6 @@ Attempt 1 ran `signoff sim benches/design.toml trim_search` at tt, then `functio
 
 The function and static rows pull the residual of the trim in opposite directions. The function bench's worst code, 0xFA0, sits high and its low codes (0x0FF, 0x555) sit low, so a short span helps it; the static bench's codes 0x7FC to 0x7FF sit low, so a long span helps it. Both come from the fixed points that the switch charge sets (`charge_injection`). The trim cannot serve both, and a step of 0.31% leaves up to half a step, about 95 uV at fine code 255, at whatever code the search finds. Attempt 2 sizes the step so that code 15 zeroes the span at tt: from the spans of attempt 1 and the AC deck, the zero lies at 51.2 fF of trim, and codes 0 to 15 of attempt 2 add 51.3 fF.
 
-Attempt 2 ran the same four benches by hand on the working tree that became the cells of this fix, with code 15 (the committed code from the start, so the search's first round ran codes 0, 14, 15, 16 and 31 and bracketed the zero). The function row reads 589 uV (0xFA0 +589, 0x555 −545, 0x0FF −390, 0xAAA −158 uV), 6% worse than 554 uV and within the tenth that the issue allows. The static row reads 492 uV at tt (0x7FC to 0x7FF −481 to −492 uV, 0x800 to 0x803 −394 to −413 uV), against 502 uV before, and stays missed in `signoff/pending`. Droop at ff_hot reads 15 uV at 8 us and 56 uV at 32 us, as before. The leakage bench at tt reads 30.7 fF of non-MIM capacitance against 32.7 fF before, since code 15 leaves one bit off where code 10 left three, and the noise bench 33.9 uV.
+Attempt 2 ran the same four benches by hand (schematic) on the working tree that was committed as d86a742, with code 15 (the committed code from the start, so the search's first round ran codes 0, 14, 15, 16 and 31 and bracketed the zero). The function row reads 589 uV (0xFA0 +589, 0x555 −545, 0x0FF −390, 0xAAA −158 uV), 6% worse than 554 uV and within the tenth that the issue allows. The static row reads 492 uV at tt (0x7FC to 0x7FF −481 to −492 uV, 0x800 to 0x803 −394 to −413 uV), against 502 uV before, and stays missed in `signoff/pending`. Droop at ff_hot reads 15 uV at 8 us and 56 uV at 32 us, as before. The leakage bench at tt reads 30.7 fF of non-MIM capacitance against 32.7 fF before, since code 15 leaves one bit off where code 10 left three, and the noise bench 33.9 uV.
 
 The cells of attempt 2 are d86a742. Its CI run on a clean clone read the same function (589 uV), static (492 uV at tt) and droop (15 uV) figures as the runs by hand, 485 uV for static at ss_cold, and charge 0.886, 0.657 and 0.888 fC at tt, ss_cold and ff_hot (1.008, 0.827 and 0.986 fC before). The static deck below the crossing at ff_hot stopped at 18.77 us, as it stopped at 11.27 us before, and that row was already unmeasured there.
