@@ -32,7 +32,7 @@ from the model, which is not built yet.
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
 | function.error_uv | at most 490 uV | 589 uV, missed (0xFA0 +589, 0x555 -545, 0x0FF -390, 0xAAA -158 uV) | tt | schematic | CI, d86a742 |
-| function.error_uv | at most 490 uV | 670 uV at ss_cold, missed; at ff_hot the 0xFA0 deck stopped at 19.55 us and the others read up to -706 uV; not run on the present cells | ss_cold, ff_hot | schematic | `signoff sim benches/design.toml function` by hand, 939571f |
+| function.error_uv | at most 490 uV | missed at ss_cold and ff_hot. The function bench has not run there on the present cells: it read 670 uV at ss_cold on the cells of 939571f, and on the present cells the charge bench puts the fixed point of 0x7FF at -760 uV at ff_hot (one channel served every cycle, CI run of d86a742) | ss_cold, ff_hot | schematic | `signoff sim benches/design.toml function` by hand, 939571f; charge bench, CI, d86a742 |
 | function.latch_margin_ns | printed only | 72.2 ns | tt | schematic | CI, d86a742 |
 | function.cpu_s_per_cycle | at most 4 s (plan) | 29.1 s, missed | tt | schematic | CI, d86a742 |
 | noise.held_uv | at most 50 uV | 33.9 to 35.8 uV, met | tt, ss_cold, ff_hot at 70 C | schematic, .noise estimate | CI, d86a742 |
@@ -52,9 +52,9 @@ from the model, which is not built yet.
 | linearity.dnl_lsb, static.model_error_lsb | | not built | | model | |
 | logic, reset, flow rows | | not built | | | |
 
-The function bench runs in CI at tt only, and its row at the other corners stands in
-`signoff/pending` with the figures of the runs by hand. The noise figure is an estimate from .noise, because ngspice has no periodic
-noise analysis and its devices are silent in a transient. The charge bench puts the fixed point of
+The function bench runs in CI at tt only, so `function_corners` stands in `signoff/pending` as
+missed, at tt (589 uV) and at ss_cold and ff_hot. The noise figure is an estimate from .noise,
+because ngspice has no periodic noise analysis and its devices are silent in a transient. The charge bench puts the fixed point of
 a channel at -483 to +339 uV at tt (CI run of d86a742), from the charge that the switches leave on the hold each
 cycle, which is most of what the function and static rows miss by. Below the crossing the static
 row also loses about 100 uV at ff_hot to buses that have not settled back to their taps by the end
@@ -82,7 +82,20 @@ trim step is 3.415 fF, 0.31% of the span (`doc/notes/span_trim.md`).
 | rst_n | input | sequencer reset, active low |
 | wr_en, wr_chan[1:0], wr_code[11:0] | input | write port, sampled on the rising clock edge |
 | trim[4:0] | input | static span trim, set once at test |
-| out0 to out3 | output | held bias voltages, capacitive loads only |
+| out0 to out3 | output | held bias voltages into capacitive loads only: 0.2 pF each in the benches, and at most 3.2 pF for the settle row (below) |
+
+Every bench with the hold bank in it loads each output with 0.2 pF, a cap_cmim 11.5 um square
+(0.2002 pF by the kit's area and edge terms), except the leakage bench, which holds out0 at a
+source. A larger load slows every share. Each cycle of a burst shares the top plate C_T with the
+hold node C_H and leaves r = C_H/(C_H + C_T) of the error, so a step of dV is left at dV r^64 after
+the 64 cycles of the settle row. The noise bench of the CI run of d86a742 reads C_T = 1.1011 pF and
+C_H = 4.2135 pF with the 0.2 pF load (r = 0.7928; tt at 70 C, and the MIM part moves by 0.02% from
+27 C). The settle bench steps channel 0 from 0 V to its settled full-scale value, 0.9949 V in the
+same run, which this arithmetic leaves at 0.35 uV (the bench read 0 uV). The row's 120 uV needs r^64
+at most 120 uV / 0.9949 V, so r at most 0.8685, C_H at most 7.27 pF and a load of at most 3.26 pF:
+by this arithmetic the settle row holds up to 3.2 pF on an output. No bench has run with a load
+other than 0.2 pF. With a larger load the step finishes after the burst, in the four cycles every 8
+us that the round robin gives the channel.
 
 ## Blocks
 
