@@ -106,11 +106,11 @@ XMsmp_upb smp_gateb smp_gate vpp vpp sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.1
 XMsmp top smp_gate mid vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 12 kohm at 1.0 V at ss_cold with vpp at 2.0 V
 
 * SPAN TRIM
-* Each step adds 3.415 fF to C_T, 0.31% of the span, so 31 steps take the span from about +4.8%
-* of a segment at code 0 to past -4%, and code 15 zeroes it at tt. A bit that is off ties its
-* plate to the top plate, and the plate's 0.97 fF of switch junction and overlap then loads the
-* top plate, so every bit weighs 0.97 fF less than its MIM. Each bit's caps are sized 3.415 fF + 0.97 fF / 2^k, so the five bits
-* stay binary and the carry from 15 to 16 is one step.
+* Each step adds 3.415 fF to C_T, 0.31% of the span, so 31 steps take the span from about +4.8% of a
+* segment at code 0 to past -4%, and code 15 zeroes it at tt. A bit that is off ties its plate to
+* the top plate, and the plate's 0.97 fF of switch junction and overlap then loads the top plate, so
+* every bit weighs 0.97 fF less than its MIM. Each bit's caps are sized 3.415 fF + 0.97 fF / 2^k, so
+* the five bits stay binary and the carry from 15 to 16 is one step.
 XCtrim0_0 top trimplate0 cap_cmim w=1.655u l=1.655u   ; 4.37 fF, one step and the plate's 0.97 fF
 Xtrim0 top trimplate0 trim0 vpp vdd vss dac_trim_bit
 XCtrim1_0 top trimplate1 cap_cmim w=1.560u l=1.560u   ; 3.90 fF a cap, two steps and 0.97 fF

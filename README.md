@@ -54,13 +54,13 @@ from the model, which is not built yet.
 
 The function bench runs in CI at tt only, so `function_corners` stands in `signoff/pending` as
 missed, at tt (589 uV) and at ss_cold and ff_hot. The noise figure is an estimate from .noise,
-because ngspice has no periodic noise analysis and its devices are silent in a transient. The charge bench puts the fixed point of
-a channel at -483 to +339 uV at tt (CI run of d86a742), from the charge that the switches leave on the hold each
-cycle, which is most of what the function and static rows miss by. Below the crossing the static
-row also loses about 100 uV at ff_hot to buses that have not settled back to their taps by the end
-of the share (`doc/notes/static.md`). A whole-circuit deck that stops with 'timestep too small'
-stops where one Newton solve runs away at a fast self-timed edge and ngspice does not recover from
-it (`doc/notes/whole_circuit.md`).
+because ngspice has no periodic noise analysis and its devices are silent in a transient. The charge
+bench puts the fixed point of a channel at -483 to +339 uV at tt (CI run of d86a742), from the
+charge that the switches leave on the hold each cycle, which is most of what the function and static
+rows miss by. Below the crossing the static row also loses about 100 uV at ff_hot to buses that have
+not settled back to their taps by the end of the share (`doc/notes/static.md`). A whole-circuit deck
+that stops with 'timestep too small' stops where one Newton solve runs away at a fast self-timed
+edge and ngspice does not recover from it (`doc/notes/whole_circuit.md`).
 
 The span trim code is 15. `make trim` found it at tt on the cells of d86a742 (schematic, run by
 hand on the working tree that became that commit). The search reads the span in the round robin,
@@ -88,14 +88,14 @@ Every bench with the hold bank in it loads each output with 0.2 pF, a cap_cmim 1
 (0.2002 pF by the kit's area and edge terms), except the leakage bench, which holds out0 at a
 source. A larger load slows every share. Each cycle of a burst shares the top plate C_T with the
 hold node C_H and leaves r = C_H/(C_H + C_T) of the error, so a step of dV is left at dV r^64 after
-the 64 cycles of the settle row. The noise bench of the CI run of d86a742 reads C_T = 1.1011 pF and
-C_H = 4.2135 pF with the 0.2 pF load (r = 0.7928; tt at 70 C, and the MIM part moves by 0.02% from
-27 C). The settle bench steps channel 0 from 0 V to its settled full-scale value, 0.9949 V in the
-same run, which this arithmetic leaves at 0.35 uV (the bench read 0 uV). The row's 120 uV needs r^64
-at most 120 uV / 0.9949 V, so r at most 0.8685, C_H at most 7.27 pF and a load of at most 3.26 pF:
-by this arithmetic the settle row holds up to 3.2 pF on an output. No bench has run with a load
-other than 0.2 pF. With a larger load the step finishes after the burst, in the four cycles every 8
-us that the round robin gives the channel.
+the 64 cycles of the settle row. The noise bench (schematic) of the CI run of d86a742 reads C_T =
+1.1011 pF and C_H = 4.2135 pF with the 0.2 pF load (r = 0.7928; tt at 70 C, and the MIM part moves
+by 0.02% from 27 C). The settle bench steps channel 0 from 0 V to its settled full-scale value,
+0.9949 V in the same run (schematic), which this arithmetic leaves at 0.35 uV (the bench read 0 uV).
+The row's 120 uV needs r^64 at most 120 uV / 0.9949 V, so r at most 0.8685, C_H at most 7.27 pF and
+a load of at most 3.26 pF: by this arithmetic the settle row holds up to 3.2 pF on an output. No
+bench has run with a load other than 0.2 pF. With a larger load the step finishes after the burst,
+in the four cycles every 8 us that the round robin gives the channel.
 
 ## Blocks
 
@@ -150,7 +150,9 @@ The full CI run on commit d86a742, on a clean clone with an empty HOME, passed t
 tests and ended with `SIGNOFF OPEN` (exit 0): every item that failed stands in `signoff/pending`,
 and nothing is signed off. It took 5570 s (93 minutes) on 8 logical cores, over the 40 minutes
 that CI may take, and its benches printed about 36,200 CPU s against 12,000. Each bench prints its
-own CPU seconds as `cpu_s`, the user and system time of its ngspice processes. In the run of
+own CPU seconds as `cpu_s`, the user and system time of its ngspice processes. The CI run of
+9d58841 (documents changed since d86a742) passed 159 unit tests, ended with `SIGNOFF OPEN` (exit
+0), read every figure of d86a742 again, and took 5273 s and about 34,400 CPU s. In the run of
 d86a742:
 
 | Bench | Corners | Whole-circuit cycles a deck | CPU s |

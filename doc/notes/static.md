@@ -117,4 +117,4 @@ d86a742 moves the boost tap to 9% of a segment and sizes the trim steps so that 
 | bus vlo / vhi, segment 8 deck (uV) | +70 / +60 | +198 / +156 | |
 | cpu_s | 5413 | 5340 | |
 
-The same bench by hand at tt on the working tree of d86a742 read the same figures. At ff_hot the deck below the crossing stopped with 'timestep too small' at 18.77 us (node `clk`); the first NaN of this stop has not been traced. The row misses at tt by 2 uV and stays in `signoff/pending` with the analysis above: the switch charge at mid-scale is the cause, and smaller reset switches are the fix that worked, once the decks run through the runaway at a driver edge.
+The same bench by hand at tt on the working tree of d86a742 read the same figures. At ff_hot the deck below the crossing stopped with 'timestep too small' at 18.77 us (node `clk`); the first NaN of this stop has not been traced. The row misses at tt by 2 uV and stays in `signoff/pending`, for the cause and with the fix of the section above.
