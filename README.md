@@ -41,7 +41,7 @@ from the model, which is not built yet.
 | startup.share_tau_ns | printed only | 12.4, 22.7 and 9.7 ns at the top code | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
 | settle.error_uv | at most 120 uV | 0 uV, met | tt | schematic | CI, d86a742 |
 | droop.droop_8us_uv | at most 250 uV | 15 uV, met (56 uV after 32 us; 7.35 pA implied) | ff_hot | schematic | CI, d86a742 |
-| static.error_uv | at most 490 uV | 492 uV at tt missed, 485 uV at ss_cold met; at ff_hot the deck below the crossing stopped with 'timestep too small' at 18.77 us, not measured | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
+| static.error_uv | at most 490 uV | 492 uV at tt missed, 485 uV at ss_cold met; missed at ff_hot, where the static deck below the crossing stopped with 'timestep too small' at 18.77 us and printed no figure, and where the charge bench puts the fixed point of 0x7FF at -760 uV (one channel served every cycle) | tt, ss_cold, ff_hot | schematic | static bench and charge bench, CI, d86a742 |
 | static.tap_loading_uv | printed only | 307 and 680 uV, each bus against its unloaded tap at the end of the last share | tt, ss_cold | schematic | CI, d86a742 |
 | charge.charge_net_fc | at most 0.1 fC (plan) | 0.886, 0.657 and 0.888 fC, missed | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
 | leakage.leak_pa | at most 50 pA (plan) | 14.6 and 0.44 pA met, 706.4 pA missed | tt, ss_cold, ff_hot | schematic | CI, d86a742 |
